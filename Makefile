@@ -1,0 +1,54 @@
+# shelgain build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := ota bias clkgen network trim
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+SEQ := build/seq/seq.spice
+TESTS := $(sort $(wildcard tests/test_*.tcl))
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists test signoff check demo switches clkgen-edges clean
+
+all: netlists
+
+netlists: $(NETLISTS) $(SEQ)
+
+# Netlist one schematic at a time
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]/xschem" \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@
+
+# Synthesise seq and type it out as kit cells
+build/seq/seq.v: rtl/seq.sv scripts/seq.ys
+	TMPDIR=/tmp yosys -q -c scripts/seq.ys
+
+$(SEQ): build/seq/seq.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl build/seq/seq.v $@
+
+test: netlists
+	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+# The stage at typical with its main figures
+demo: netlists
+	signoff sim signoff/shelgain.toml sine --corner tt_1p20V_27C --samples 0
+	signoff sim signoff/shelgain.toml step --corner tt_1p20V_27C --samples 0
+
+# Switch on-resistance against the budget at slow, cold and low supply
+switches: netlists
+	signoff sim signoff/shelgain.toml switches --corner ss_1p08V_m40C --samples 0
+
+clean:
+	rm -rf build
