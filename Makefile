@@ -34,10 +34,14 @@ $(SEQ): build/seq/seq.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl build/seq/seq.v $@
 
 test: netlists
-	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
+	@start=$$(date +%s); \
+	for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done; \
+	echo "== tests took $$(( $$(date +%s) - start )) s"
 
 signoff: netlists
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@start=$$(date +%s); \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
+	echo "== signoff took $$(( $$(date +%s) - start )) s"
 
 check: test signoff
 

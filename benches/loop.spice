@@ -61,7 +61,8 @@ Ltiectl tiectl vctl 1Meg
 
 * Start the search away from the latched state with the outputs at a rail
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(otap)={vdd/2} v(otan)={vdd/2}
-.nodeset v(sump)={vdd*0.4} v(sumn)={vdd*0.4} v(vctl)={vdd*0.35}
+.nodeset v(sump)={vdd*0.4} v(sumn)={vdd*0.4} v(vctl)={vdd*0.35} v(vicm)={vdd*0.4}
+.nodeset v(xota.o1p)={vdd*0.45} v(xota.o1n)={vdd*0.45} v(xota.tail)={vdd-0.2} v(xota.vq)={vdd*0.27}
 
 .control
 op

@@ -71,7 +71,7 @@ Ircheck 0 rcheck DC 1u AC 1
 Rreference reference 0 10k
 Ireference 0 reference DC 0 AC 1
 
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd*0.4} v(sumn)={vdd*0.4} v(vctl)={vdd*0.35}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd*0.4} v(sumn)={vdd*0.4} v(vctl)={vdd*0.35} v(vicm)={vdd*0.4}
 
 .control
 

@@ -35,14 +35,17 @@ Xdut vdda vddd 0 inp inn outp outn clk rst_n ready trim4 trim3 trim2 trim1 trim0
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
-* Start the common-mode control near its balance point
-.ic v(xdut.vctl)={0.35*vdd}
+* Start the charge on the cmfb capacitors at its settled level. The 1 MH tie is
+* a short in the operating point and carries under 1 pA in the transient.
+Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(xdut.vcmb) - v(xdut.vocm)
+Ltiectl tiectl xdut.vctl 1Meg
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 save v(outp) v(outn) i(vdda) i(vddd) v(vdda) v(vddd) v(sourcep) v(sourcen)
-tran 0.05n 2u
+tran 1n 2u
 
-* Write the source and the sample at each phase-2 end
+* Write each output read at a phase-2 end against the clk fall that sampled it
 echo amplitude_v 0.25 > sine_source.txt
 echo frequency_hz 200000 >> sine_source.txt
 echo phase_rad 0 >> sine_source.txt
@@ -51,12 +54,13 @@ shell rm -f sine_samples.txt
 let k = 9
 while k <= 40
   let tsample = k*50e-9 - 1e-9
+  let tsampled = k*50e-9 - 25e-9
   let positive = 9.99e9
   let negative = 9.99e9
   meas tran positive find v(outp) at=$&tsample
   meas tran negative find v(outn) at=$&tsample
   let vsample = positive - negative
-  echo $&tsample $&vsample >> sine_samples.txt
+  echo $&tsampled $&vsample >> sine_samples.txt
   let k = k + 1
 end
 

@@ -36,7 +36,7 @@ Cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(ready) v(vddd) v(xdut.vocm) @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids]
-tran 0.05n 3.2u uic
+tran 1n 3.2u uic
 
 * Output common mode at the first phase-2 end after ready
 meas tran vdddlevel find v(vddd) at=3u

@@ -34,13 +34,17 @@ Xdut vdda vddd 0 inp inn outp outn clk rst_n ready trim4 trim3 trim2 trim1 trim0
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
-.ic v(xdut.vctl)={0.35*vdd}
+* Start the charge on the cmfb capacitors at its settled level. The 1 MH tie is
+* a short in the operating point and carries under 1 pA in the transient.
+Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(xdut.vcmb) - v(xdut.vocm)
+Ltiectl tiectl xdut.vctl 1Meg
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 save v(outp) v(outn) v(xdut.p1e) v(vddd)
 
 * Run at 20 MS/s
-tran 0.02n 500n
+tran 0.5n 500n
 meas tran beforep find v(outp) at=399e-9
 meas tran beforen find v(outn) at=399e-9
 let before = beforep - beforen
@@ -53,22 +57,23 @@ meas tran resetedge when v(xdut.p1e)=$&half fall=1 from=451e-9
 meas tran residualp find v(outp) at=$&resetedge
 meas tran residualn find v(outn) at=$&resetedge
 let residual = residualp - residualn
-let fast = after
-let resetfraction = abs(residual)/abs(after)
+let resetpct = 100*abs(residual)/abs(after)
+set fast = "$&after"
+set resetpct = "$&resetpct"
 
 * Run at 25 MS/s
 alterparam period=40n
 reset
-tran 0.02n 400n
+tran 0.5n 400n
 meas tran after25p find v(outp) at=359e-9
 meas tran after25n find v(outn) at=359e-9
 let after25 = after25p - after25n
-let fast25 = after25
+set fast25 = "$&after25"
 
 * Run with the clock ten times slower as the settled reference
 alterparam period=500n
 reset
-tran 0.1n 4.6u
+tran 0.5n 4.6u
 meas tran settledp find v(outp) at=4.499e-6
 meas tran settledn find v(outn) at=4.499e-6
 let settled = settledp - settledn
@@ -77,13 +82,12 @@ meas tran settledbeforen find v(outn) at=3.999e-6
 let settledbefore = settledbeforep - settledbeforen
 
 let stepsize = settled - settledbefore
-let settling = 100*abs(fast - settled)/abs(stepsize)
-let settling25 = 100*abs(fast25 - settled)/abs(stepsize)
-let residualpct = 100*resetfraction
-echo output_step_v = $&stepsize
+let settling = 100*abs($fast - settled)/abs(stepsize)
+let settling25 = 100*abs($fast25 - settled)/abs(stepsize)
+echo output step $&stepsize V
 echo settling_error_pct = $&settling
 echo settling_error_25msps_pct = $&settling25
-echo reset_residual_pct = $&residualpct
+echo reset_residual_pct = $resetpct
 .endc
 
 .end

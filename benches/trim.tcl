@@ -247,7 +247,8 @@ proc trimbench::measure {name code run} {
         lappend commands "alter vinp dc=[expr {$common + $input / 2.0}]" "alter vinn dc=[expr {$common - $input / 2.0}]"
 
         # Clear the values and run to the phase-2 end
-        lappend commands "let trim_end = $sentinel" "let trim_vout = $sentinel" "let trim_vin = $sentinel"
+        lappend commands "let trim_end = $sentinel" "let trim_vout = $sentinel" "let trim_vin = $sentinel" \
+            "let trim_common = $sentinel"
         lappend commands "delete all" [format "stop when time = %.12g" $expected]
         if {$session(started)} {
             lappend commands resume
@@ -267,13 +268,18 @@ proc trimbench::measure {name code run} {
             "let trim_end = time[trim_count-1]"
             "let trim_vout = v(outp)[trim_count-1] - v(outn)[trim_count-1]"
             "let trim_vin = v(inp)[trim_count-1] - v(inn)[trim_count-1]"
-            "print trim_end" "print trim_vout" "print trim_vin"
+            "let trim_common = (v(outp)[trim_count-1] + v(outn)[trim_count-1]) / 2"
+            "print trim_end" "print trim_vout" "print trim_vin" "print trim_common"
         }]
         set values [dict create]
         foreach line $reply {
             if {[regexp {^(?:\w+\.)?(trim_\w+) = (\S+)$} [string trim $line] -> key value]} {
                 dict set values $key $value
             }
+        }
+        set common ?
+        if {[dict exists $values trim_common] && [tester::number [dict get $values trim_common]]} {
+            set common [format %.4f [dict get $values trim_common]]
         }
         foreach {key field} [list trim_vout vout_$point trim_vin vin_$point] {
             if {[dict exists $values $key]} {
@@ -302,7 +308,8 @@ proc trimbench::measure {name code run} {
 
     set gain ?
     catch {set gain [format %.6f [tester::gain $reading]]}
-    say "$name code $code ([tester::bits $code]) run $run: gain $gain at [format %.4g [expr {[dict get $reading end_time] * 1e9}]] ns"
+    say "$name code $code ([tester::bits $code]) run $run: gain $gain, output common mode $common V\
+         at [format %.4g [expr {[dict get $reading end_time] * 1e9}]] ns"
     return $reading
 }
 

@@ -1,0 +1,87 @@
+shelgain design review
+======================
+
+The plan of the stage was reviewed against its specification before any circuit was drawn, and a second time later by reading the plan alone. Each row below is a fault that could be shown with a concrete case, the fix that the design carries, and the test or run that covers it. The present result names the run that gave it, and every figure comes from the schematic. Where a case still fails, its row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - 1
+     - A cmfb control node on the quarter loads, driven by a passive sense, closes a positive loop through two inverting stages, and the outputs latch at vdda in the first cycle.
+     - high
+     - The control node drives an NMOS that draws current from the diode biasing the quarter loads, so the loop has one inversion. vcmb is that NMOS's nominal gate voltage.
+     - ``loop`` prints each loop's low-frequency sign beside ``cm_phase_margin_deg`` and refuses the margin on a wrong sign. ``startup`` shows the common mode reaching vocm.
+     - tt_1p20V_27C: both signs +1, common-mode loop 56 dB at 1 kHz, 65 degrees. See the README for the other corners.
+   * - 2
+     - With the clocks frozen for .ac and .noise, the charge-held nodes drift to gmin levels, the open common-mode loop rails the outputs, and margin and noise are taken on a saturated OTA.
+     - high
+     - Each charge-held node is tied to the level that its charge sets, so both DC loops close with their own sign. No figure is printed unless the outputs sit within 5 mV of vocm and the summing nodes within 5 mV of vicm. The ties are 1 MH inductors, not 1 GOhm resistors, because gate leakage across 1 GOhm moved the operating point by 40 mV.
+     - ``loop`` and ``noise`` print their operating point and quit without a figure when it is off.
+     - tt_1p20V_27C: outputs 3.5 mV from vocm, figures printed. Both ss corners (28 to 31 mV) and ff_1p32V_m40C at 125 C (16 mV) are refused, listed in pending.
+   * - 3
+     - With the typical code held at ss and 1.08 V, 0.22% settling loss and 0.03% each from finite gain and half a step add to 0.28% of gain error.
+     - high
+     - Settling loss at most 0.1% at both slow corners, DC gain at least 80 dB, the held-code sum budgeted at 0.2%.
+     - ``trim`` gain_error and ``step`` settling_error_pct at ss_1p08V_m40C and ss_1p08V_125C.
+     - See the README table. The OTA's DC gain is about 70 dB at typical and 59 dB at ss and 125 C, under the 80 dB budget.
+   * - 4
+     - A minimum-length transmission gate near mid-supply has both devices under threshold at ss, 1.08 V, -40 C, so every mid-supply switch sits in the hundreds of kOhm.
+     - high
+     - Every switch between 0.3 and 0.8 V uses L of at least 0.5 um and meets an on-resistance budget at the worst point of its range at ss, 1.08 V, -40 C.
+     - ``make switches`` sweeps every switch at ss_1p08V_m40C.
+     - Every switch within its budget: S1 447, S2 868, S3 157, S4 374, first-stage short 361, X reset 1964, trim bits 8148 and cmfb 16942 Ohm.
+   * - 5
+     - An S4 sized for 2 kOhm at typical reaches 20 kOhm at the slow cold corner and leaves 7% of the output on C_F when p1e falls.
+     - high
+     - S4 and the first-stage short at most 400 Ohm at ss, 1.08 V, -40 C (see row 12), and the residual at p1e at most 0.03%.
+     - ``step`` prints ``reset_residual_pct`` at every corner, a row of the project's configuration.
+     - See the README table.
+   * - 6
+     - A fresh transient of 40 cycles for each trim code makes the trim rows and the array sweep take 5.4 CPU-hours.
+     - high
+     - The code and the input step inside one transient, about six cycles a code, and the search runs in one ngspice process through a pipe.
+     - ``.ci/run`` prints each stage's time, and the README records it.
+     - The stage costs about 6 s a cycle, not 1.1 s, because of its 500 PSP devices. CI is over the planned 50 CPU-minutes, listed in pending.
+   * - 7
+     - The held sample lags the source by the input time constant, so a model without it, or a sine referred to the clk edge, misses by more than the limits.
+     - medium
+     - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model takes the same delay.
+     - ``sine`` (fit tested in ``tests/test_sinefit.tcl``), and the model when it is built.
+     - See the README table. The model is not built yet.
+   * - 8
+     - The phase-1 noise frozen when S3 opens is counted without the parasitic input capacitance, so the stretch dynamic range misses by over 1 dB.
+     - medium
+     - Phase-1 noise is referred through (C_S + C_F + C_p)/C_F, and S2 and the second stage get their own lines. Miller capacitor 2 pF, tail 420 uA.
+     - ``noise`` refers phase 1 through the charge on the summing node and prints each phase's share. It first checks that a poly resistor makes its 4kTR noise.
+     - The resistor check passes (1.005 of 4kTR). The figure is refused at 125 C because of the output common-mode offset of row 2.
+   * - 9
+     - With C_R a tenth of C_sense, a common mode starting at a rail is still 26 mV off after the 32-cycle ready count, beyond the 20 mV drift limit.
+     - medium
+     - C_R is 50 fF against 200 fF of C_sense, a quarter. The cm bench starts its 100 cycles at ready with a full-scale sine applied.
+     - ``startup`` prints ``cm_error_at_ready_mv``, ``cm`` prints ``cm_drift_mv``.
+     - See the README table.
+   * - 10
+     - A run that ends early or a meas that misses keeps its old value, and a well-formed stale reading sends the trim search the wrong way.
+     - medium
+     - Each reading starts as a sentinel and carries its code, run number and end time, and the tester refuses a sentinel, a mismatch, an early end and readings that rise with the code.
+     - ``tests/test_tester.tcl`` feeds missing, garbled, repeated and rising readings.
+     - Every case fails with a message naming the reading, as required.
+   * - 11
+     - The first-stage output is the second stage's Vgs. Fast devices at 125 C have the lowest threshold, so the NMOS cascode and load run out of headroom and the gain collapses, at a corner that no locked row visits.
+     - high
+     - The second stage was narrowed to 20 um to raise its Vgs, and the NMOS cascode widened to 80 um. The case is the row ``ota_load_headroom_hot``: the second-stage Vgs at least 0.1 V above the load stack's saturation voltage at ff and 125 C, at 1.08 V and 1.32 V.
+     - ``loop`` prints ``load_headroom_v`` at ff_1p32V_m40C with the temperature at 125 C and both supplies.
+     - 0.10 to 0.11 V in an operating-point run of the OTA and bias at ff, 125 C. The row itself is not measured yet, because the loop bench refuses its figures at that point (row 2). The narrower second stage costs PMOS headroom at ss and 1.08 V. Still open, listed.
+   * - 12
+     - In phase 1 the second stage stays active and its Miller capacitor opposes S4. With 2.5 kOhm and 1 kOhm at the slow cold corner the reset time constant is about 40 ns, and half of the last output enters the next sample.
+     - high
+     - S4 and the first-stage short at most 400 Ohm each at ss, 1.08 V, -40 C, so the reset time constant with the Miller effect stays under 2.7 ns.
+     - ``make switches`` for both resistances, ``step`` for the residual at p1e (row ``reset_residual``).
+     - S4 374 Ohm and the short 361 Ohm at ss_1p08V_m40C. The residual is in the README table.
