@@ -6,14 +6,14 @@ shelgain trim array bench
 .param edge=0.2n
 .param level=0.4
 .param settle=400n
-.param codetime=300n
+.param codetime=200n
 
 * Supplies and reference
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref iref 0 10u
 
-* Input alternates between +0.2 V and -0.2 V every three cycles
+* Input alternates between +0.2 V and -0.2 V every two cycles
 Vcm cm 0 {vdd/2}
 Vlevelp sourcep cm PULSE({level/2} {-level/2} {settle+codetime/2+2n} {edge} {edge} {codetime/2-edge} {codetime})
 Vleveln sourcen cm PULSE({-level/2} {level/2} {settle+codetime/2+2n} {edge} {edge} {codetime/2-edge} {codetime})
@@ -25,7 +25,7 @@ Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {period/2-edge} {period})
 Rclk clksource clk 100
 Vrst rst_n 0 PWL(0 0 10n 0 {10n+edge} {vddd})
 
-* Code counts up from 00000 every six cycles, changing in phase 1
+* Code counts up from 00000 every four cycles, changing in phase 1
 Vtrim0 trim0 0 PULSE(0 {vddd} {settle+1*codetime+2n} {edge} {edge} {1*codetime-edge} {2*codetime})
 Vtrim1 trim1 0 PULSE(0 {vddd} {settle+2*codetime+2n} {edge} {edge} {2*codetime-edge} {4*codetime})
 Vtrim2 trim2 0 PULSE(0 {vddd} {settle+4*codetime+2n} {edge} {edge} {4*codetime-edge} {8*codetime})
@@ -46,15 +46,15 @@ Ltiectl tiectl xdut.vctl 1Meg
 
 .control
 save v(outp) v(outn) v(sourcep) v(sourcen)
-tran 0.5n 10u
+tran 0.5n 6.8u
 
 * Gain of each code from the last cycle at each input level
 let gain = vector(32)
 let code = 0
 while code < 32
-  let start = 400e-9 + code*300e-9
-  let thigh = start + 150e-9 - 1e-9
-  let tlow = start + 300e-9 - 1e-9
+  let start = 400e-9 + code*200e-9
+  let thigh = start + 100e-9 - 1e-9
+  let tlow = start + 200e-9 - 1e-9
   let highp = 9.99e9
   let lowp = 9.99e9
   meas tran highp find v(outp) at=$&thigh
