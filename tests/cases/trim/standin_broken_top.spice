@@ -11,6 +11,8 @@ Rready ready vss 1meg
 Riref iref vss 10k
 Rclk clk vss 1meg
 Rreset rst_n vss 1meg
-* Node named by the bench's initial condition
+* Nodes named by the bench's start-up tie of the cmfb charge
 Rcontrol vctl vss 1meg
+Rcmbias vcmb vss 1meg
+Rcmout vocm vss 1meg
 .ends
