@@ -72,7 +72,8 @@ let outerror = max(abs(v(outp) - v(vocm)), abs(v(outn) - v(vocm)))
 let sumerror = max(abs(v(sump) - v(vicm)), abs(v(sumn) - v(vicm)))
 let outerrormv = 1e3*outerror
 let sumerrormv = 1e3*sumerror
-echo operating point: outputs $&outerrormv mV from vocm, summing nodes $&sumerrormv mV from vicm
+let outcmmv = 1e3*((v(outp) + v(outn))/2 - v(vocm))
+echo operating point: outputs $&outerrormv mV from vocm, summing nodes $&sumerrormv mV from vicm, output common mode $&outcmmv mV
 let headroomp = v(xota.o1p) - @n.xota.xm6.nsg13_lv_nmos[vdss] - @n.xota.xm8.nsg13_lv_nmos[vdss]
 let headroomn = v(xota.o1n) - @n.xota.xm5.nsg13_lv_nmos[vdss] - @n.xota.xm7.nsg13_lv_nmos[vdss]
 let headroom = min(headroomp, headroomn)

@@ -38,7 +38,6 @@ Cloadn outn 0 1p
 * a short in the operating point and carries under 1 pA in the transient.
 Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(xdut.vcmb) - v(xdut.vocm)
 Ltiectl tiectl xdut.vctl 1Meg
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 save v(outp) v(outn) v(xdut.p1e) v(vddd)

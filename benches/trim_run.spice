@@ -35,7 +35,6 @@ Vtrim0 trim0 0 dc 0
 * a short in the operating point and carries under 1 pA in the transient.
 Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(xdut.vcmb) - v(xdut.vocm)
 Ltiectl tiectl xdut.vctl 1Meg
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .save v(outp) v(outn) v(inp) v(inn)
 .option method=gear reltol=1e-4

@@ -1,7 +1,7 @@
 shelgain design review
 ======================
 
-The plan of the stage was reviewed against its specification before any circuit was drawn, and a second time later by reading the plan alone. Each row below is a fault that could be shown with a concrete case, the fix that the design carries, and the test or run that covers it. The present result names the run that gave it, and every figure comes from the schematic. Where a case still fails, its row stays in ``signoff/pending``.
+The plan of the stage was read against its specification before any circuit was drawn, and read a second time later, without simulation. Rows 1 to 10 come from the first reading and rows 11 and 12 from the second. Each row is a fault that could be shown with a concrete case, the fix that the design carries, and the test or run that covers it. The present result names the run that gave it, and every figure comes from the schematic. Where a case still fails, its row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -74,14 +74,15 @@ C {lab_pin.sym} 420 -510 0 1 {name=l25 lab=vdda}
 C {lab_pin.sym} 380 -480 0 0 {name=l26 lab=iref}
 C {lab_pin.sym} 420 -450 0 1 {name=l27 lab=vcmb}
 C {lab_pin.sym} 420 -480 0 1 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=MNVCMB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=MNVCMB l=1u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.43p ad=1.43p ps=9.08u pd=9.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -390 0 1 {name=l29 lab=vcmb}
 C {lab_pin.sym} 380 -360 0 0 {name=l30 lab=vcmb}
 C {lab_pin.sym} 420 -330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 420 -360 0 1 {name=l32 lab=vss}
-T {A third of the cmfb control device,
-which then takes 30 uA at vcmb} 360 -300 0 0 0.2 0.2 {}
+T {About a sixth of the cmfb control device.
+4.2 um rather than 4 um centres the output
+common mode on vocm over the corners.} 360 -300 0 0 0.2 0.2 {}
 
 T {Input common mode vicm and cascode gate vbpc} -400 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 -40 0 0 {name=RTAIL w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

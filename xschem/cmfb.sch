@@ -29,15 +29,17 @@ C {lab_pin.sym} -300 -510 0 0 {name=l3 lab=vctl}
 C {lab_pin.sym} -300 -450 0 0 {name=l4 lab=outn}
 T {Lower plates on the outputs, which drive them} -440 -420 0 0 0.2 0.2 {}
 
-T {Refresh, 50 fF each} -120 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -120 -480 0 0 {name=CREFP model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+T {Refresh, 240 fF each} -120 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -120 -480 0 0 {name=CREFP model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -120 -510 0 0 {name=l5 lab=bp}
 C {lab_pin.sym} -120 -450 0 0 {name=l6 lab=ap}
-C {sg13g2_pr/cap_cmim.sym} -20 -480 0 0 {name=CREFN model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -480 0 0 {name=CREFN model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -510 0 0 {name=l7 lab=bn}
 C {lab_pin.sym} -20 -450 0 0 {name=l8 lab=an}
-T {A quarter of the sense capacitor, so a rail
-start decays to 0.4 mV in the 32 cycles to ready} -160 -420 0 0 0.2 0.2 {}
+T {With the 1.35 pF to ground the control node
+still loses a fifth of its error each cycle, so a
+rail start is under 0.4 mV after the 32 cycles
+to ready} -160 -420 0 0 0.2 0.2 {}
 
 T {Refresh ends to vocm and vcmb in phase 1} -400 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -260 0 0 {name=MNAP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -142,14 +144,14 @@ C {lab_pin.sym} 600 -10 0 1 {name=l71 lab=bn}
 C {lab_pin.sym} 600 -40 0 1 {name=l72 lab=vdda}
 
 T {Control through one inversion} -400 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 160 0 0 {name=MPQ l=1u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=19.04p ad=16.32p ps=114.4u pd=98.0u
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 160 0 0 {name=MPQ l=1u w=152u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X as=27.2p ad=27.2p ps=166.8u pd=166.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 130 0 1 {name=l73 lab=vdda}
 C {lab_pin.sym} -420 160 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} -380 190 0 1 {name=l75 lab=vq}
 C {lab_pin.sym} -380 160 0 1 {name=l76 lab=vdda}
-T {65 uA, six and a half reference units} -440 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 160 0 0 {name=MNDIODE l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=2.72p ps=33.4u pd=16.7u
+T {95 uA, 35 for the diode and 60 for the control device} -440 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 160 0 0 {name=MNDIODE l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=2.72p ps=33.4u pd=16.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 130 0 1 {name=l77 lab=vq}
 C {lab_pin.sym} -220 160 0 0 {name=l78 lab=vq}
@@ -159,14 +161,24 @@ T {35 uA at balance, a 1:1.5 mirror onto the 24 um
 quarter loads. The low mirror ratio and the diode's
 gm keep the pole at vq well above the common-mode
 crossover.} -240 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNCTL l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.02p ps=13.4u pd=6.7u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNCTL l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 130 0 1 {name=l81 lab=vq}
 C {lab_pin.sym} -20 160 0 0 {name=l82 lab=vctl}
 C {lab_pin.sym} 20 190 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l84 lab=vss}
-T {Three vcmb diodes wide, so it takes 30 uA when
-vctl sits at vcmb. Its gm keeps the output common
-mode within a few mV of vocm against a current
-error of the loads. A rising output common mode
-steals current from MNDIODE.} -40 220 0 0 0.2 0.2 {}
+T {60 uA at vcmb, near weak inversion. Its gm sets
+how far the output common mode sits from vocm for a
+given current error of the loads, a few mV here.
+A rising output common mode steals current from
+MNDIODE.} -40 220 0 0 0.2 0.2 {}
+
+T {Loop gain divider} 400 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -480 0 0 {name=CGROUND model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -510 0 0 {name=l85 lab=vctl}
+C {lab_pin.sym} 400 -450 0 0 {name=l86 lab=vss}
+T {1.35 pF divides the sensed common mode by about
+four, which holds the common-mode loop gain where it
+was before the control device was made stronger.
+It does not move the settled level, which only C_R
+sets.} 360 -420 0 0 0.2 0.2 {}

@@ -104,13 +104,13 @@ C {lab_pin.sym} 120 -180 0 1 {name=l36 lab=vss}
 T {157 uA, 15.75 times the vbn reference} -140 -120 0 0 0.2 0.2 {}
 
 T {NMOS loads, quarter under cmfb} 300 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=M7Q l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=M7Q l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -210 0 1 {name=l37 lab=n1n}
 C {lab_pin.sym} 280 -180 0 0 {name=l38 lab=vq}
 C {lab_pin.sym} 320 -150 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 -180 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -180 0 0 {name=M8Q l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -180 0 0 {name=M8Q l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 -210 0 1 {name=l41 lab=n1p}
 C {lab_pin.sym} 480 -180 0 0 {name=l42 lab=vq}
