@@ -158,9 +158,9 @@ C {lab_pin.sym} -220 160 0 0 {name=l78 lab=vq}
 C {lab_pin.sym} -180 190 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} -180 160 0 1 {name=l80 lab=vss}
 T {35 uA at balance, a 1:1.5 mirror onto the 24 um
-quarter loads. The low mirror ratio and the diode's
-gm keep the pole at vq well above the common-mode
-crossover.} -240 220 0 0 0.2 0.2 {}
+quarter loads, both at L of 0.5 um. The low mirror
+ratio and the diode's gm keep the pole at vq well
+above the common-mode crossover.} -240 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNCTL l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 130 0 1 {name=l81 lab=vq}

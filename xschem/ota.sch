@@ -117,7 +117,8 @@ C {lab_pin.sym} 480 -180 0 0 {name=l42 lab=vq}
 C {lab_pin.sym} 520 -150 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 520 -180 0 1 {name=l44 lab=vss}
 T {52 uA each. A quarter of the load keeps the
-common-mode crossover below the differential one.} 260 -120 0 0 0.2 0.2 {}
+common-mode crossover below the differential one.
+L of 0.5 um halves their gate load on vq.} 260 -120 0 0 0.2 0.2 {}
 
 T {Second stage} -500 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 60 0 0 {name=M9 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1p ad=3.4p ps=32u pd=21.4u

@@ -11,4 +11,6 @@ The switched-capacitor cmfb stores vcmb - vocm, so the output common mode lands 
 2. A replica of one first-stage half and of the control branch at a quarter of the current, generating vcmb, left 10 to 39 mV over the corners, because the quarter current is a small difference of two large ones and the replica's own ratio errors are as large.
 3. Every PMOS mirror that feeds the loads and the control branch was given the tail's own Vsd through a replica input device with its gate at vicm, and the finger widths of each mirror pair were made equal. The tail then tracked the NMOS loads within 1%, but at tt the output common mode still sat 15 mV from vocm and at the other corners 70 mV or more. A 1% error of a 230 uA branch is 2 uA of quarter current, and the control device's 0.15 mS turns that into 15 mV, so this part of the error cannot be matched away.
 
-The item stays open and its rows stay pending. A control device in weak inversion with a matching diode, at the cost of more current in the control branch, is the next attempt.
+4. The control device became 24 um at 60 uA, near weak inversion, with a 4.2 um vcmb diode, and 1.35 pF from the control node to ground keeps the common-mode loop gain where it was. The refresh capacitors grew to 240 fF so that the control node still loses a fifth of its error each cycle. The settled level depends only on C_R, so the divider does not move it. The diode and quarter loads went to L = 0.5 um, which moved the pole at vq up and gave 62 to 66 degrees of common-mode margin.
+
+With attempt 4 the loop bench reads the output common mode at -5.0 mV (tt_1p20V_27C), 1.0 mV (ss_1p08V_m40C), 4.2 mV (ff_1p32V_m40C), +8.9 mV (ss_1p08V_125C), +8.2 mV at tt and 125 C with 1.08 V and +2.5 mV with 1.32 V. The error now moves with supply and temperature by about 14 mV in all, so ss_1p08V_125C and the hot, low-supply points stay over 5 mV. Those figures stay pending.

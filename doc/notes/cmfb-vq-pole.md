@@ -8,3 +8,5 @@ The diode node vq carries the gates of both 24 um quarter loads, about 0.5 pF, a
 
 ## Fix
 The diode was widened to 16 um at 35 uA (a 1:1.5 mirror onto the quarter loads), which lowers the loop gain and moves the pole up, and the control device became 6 um at 30 uA. The common-mode loop then crossed at 26 MHz with 59 degrees at the control node, and 21.6 MHz with 65 degrees measured at the outputs.
+
+The stronger control device of the output common-mode fix (see that note) cut the margin at ss_1p08V_m40C to 54.6 degrees, and a larger divider capacitor made it worse (53.8 degrees), so the pole at vq was the limit. The diode and the quarter loads went from L = 1 um to L = 0.5 um, which halves their gate capacitance and raises the diode's gm. The margin became 62.2 degrees at ss_1p08V_m40C, 63.5 at ff_1p32V_m40C and 65.6 at tt_1p20V_27C (loop bench, schematic).
