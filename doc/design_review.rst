@@ -1,7 +1,7 @@
 shelgain design review
 ======================
 
-The plan of the stage was read against its specification before any circuit was drawn, and read a second time later, without simulation. Rows 1 to 10 come from the first reading and rows 11 and 12 from the second. Each row is a fault that could be shown with a concrete case, the fix that the design carries, and the test or run that covers it. The present result names the run that gave it, and every figure comes from the schematic. Where a case still fails, its row stays in ``signoff/pending``.
+The plan of the stage was read against its specification before any circuit was drawn, and read a second time later, without simulation. Rows 1 to 10 come from the first reading and rows 11 and 12 from the second. Each row is a fault that could be shown with a concrete case, the fix that the design carries, and the test or run that covers it. Every present result comes from the schematic, in `signoff sim` runs of the bench named beside it and the full `signoff run` recorded in the README. Where a case still fails, its row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - The control node drives an NMOS that draws current from the diode biasing the quarter loads, so the loop has one inversion. vcmb is that NMOS's nominal gate voltage.
      - ``loop`` prints each loop's low-frequency sign beside ``cm_phase_margin_deg`` and refuses the margin on a wrong sign. ``startup`` shows the common mode reaching vocm.
-     - tt_1p20V_27C: both signs +1, common-mode loop 56 dB at 1 kHz, 65 degrees. See the README for the other corners.
+     - Both signs +1 at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_m40C, with 66, 62 and 63 degrees of common-mode margin. The common mode reaches vocm from 0 V at every corner. Met.
    * - 2
      - With the clocks frozen for .ac and .noise, the charge-held nodes drift to gmin levels, the open common-mode loop rails the outputs, and margin and noise are taken on a saturated OTA.
      - high
      - Each charge-held node is tied to the level that its charge sets, so both DC loops close with their own sign. No figure is printed unless the outputs sit within 5 mV of vocm and the summing nodes within 5 mV of vicm. The ties are 1 MH inductors, not 1 GOhm resistors, because gate leakage across 1 GOhm moved the operating point by 40 mV.
      - ``loop`` and ``noise`` print their operating point and quit without a figure when it is off.
-     - tt_1p20V_27C: outputs 3.5 mV from vocm, figures printed. Both ss corners (28 to 31 mV) and ff_1p32V_m40C at 125 C (16 mV) are refused, listed in pending.
+     - Figures printed at tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_m40C. Refused where the output common mode of the frozen phase sits 7 to 11 mV from vocm: ss_1p08V_125C, and the noise runs at 125 C on the ss and ff corners. Still open, listed.
    * - 3
      - With the typical code held at ss and 1.08 V, 0.22% settling loss and 0.03% each from finite gain and half a step add to 0.28% of gain error.
      - high
      - Settling loss at most 0.1% at both slow corners, DC gain at least 80 dB, the held-code sum budgeted at 0.2%.
      - ``trim`` gain_error and ``step`` settling_error_pct at ss_1p08V_m40C and ss_1p08V_125C.
-     - See the README table. The OTA's DC gain is about 70 dB at typical and 59 dB at ss and 125 C, under the 80 dB budget.
+     - Gain error 0.014% at tt, 0.12% at ss_1p08V_m40C, 0.063% at ff_1p32V_m40C and 0.51% at ss_1p08V_125C, where the OTA's DC gain is about 59 dB (80 dB budgeted). Settling error at most 0.11%. Still open, listed.
    * - 4
      - A minimum-length transmission gate near mid-supply has both devices under threshold at ss, 1.08 V, -40 C, so every mid-supply switch sits in the hundreds of kOhm.
      - high
@@ -42,7 +42,7 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - S4 and the first-stage short at most 400 Ohm at ss, 1.08 V, -40 C (see row 12), and the residual at p1e at most 0.03%.
      - ``step`` prints ``reset_residual_pct`` at every corner, a row of the project's configuration.
-     - See the README table.
+     - 0.024% at ss_1p08V_m40C and under 0.006% at the other corners. Met.
    * - 6
      - A fresh transient of 40 cycles for each trim code makes the trim rows and the array sweep take 5.4 CPU-hours.
      - high
@@ -54,19 +54,19 @@ The plan of the stage was read against its specification before any circuit was 
      - medium
      - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model takes the same delay.
      - ``sine`` (fit tested in ``tests/test_sinefit.tcl``), and the model when it is built.
-     - See the README table. The model is not built yet.
+     - ``sampling_delay_ns`` is 1.2 ns at tt, 2.6 ns at ss_1p08V_125C and 0.8 ns at ff_1p32V_m40C, and the sine error is at most 0.33% of 1 V. The model is not built yet, listed.
    * - 8
      - The phase-1 noise frozen when S3 opens is counted without the parasitic input capacitance, so the stretch dynamic range misses by over 1 dB.
      - medium
      - Phase-1 noise is referred through (C_S + C_F + C_p)/C_F, and S2 and the second stage get their own lines. Miller capacitor 2 pF, tail 420 uA.
      - ``noise`` refers phase 1 through the charge on the summing node and prints each phase's share. It first checks that a poly resistor makes its 4kTR noise.
-     - The resistor check passes (1.005 of 4kTR). The figure is refused at 125 C because of the output common-mode offset of row 2.
+     - The resistor check passes (1.005 of 4kTR). At tt and 125 C phase 1 gives 4.3e-8 V2 and phase 2 6.3e-8 V2 (40% and 60%), for 60.7 dB. Refused at the ss and ff corners at 125 C by row 2. Still open, listed.
    * - 9
      - With C_R a tenth of C_sense, a common mode starting at a rail is still 26 mV off after the 32-cycle ready count, beyond the 20 mV drift limit.
      - medium
-     - C_R is 50 fF against 200 fF of C_sense, a quarter. The cm bench starts its 100 cycles at ready with a full-scale sine applied.
+     - C_R is 240 fF against 200 fF of C_sense, with 1.35 pF from the control node to ground, so the control node loses a fifth of its error each cycle. The cm bench starts its 100 cycles at ready with a full-scale sine applied.
      - ``startup`` prints ``cm_error_at_ready_mv``, ``cm`` prints ``cm_drift_mv``.
-     - See the README table.
+     - At ready the common mode sits -3.3 mV from vocm at tt, -0.6 mV at ss_1p08V_m40C and +6.6 mV at ss_1p08V_125C, which is the static offset of row 2 and not a settling residue. The drift over 100 cycles is at most 7.9 mV. Met.
    * - 10
      - A run that ends early or a meas that misses keeps its old value, and a well-formed stale reading sends the trim search the wrong way.
      - medium
@@ -78,10 +78,10 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - The second stage was narrowed to 20 um to raise its Vgs, and the NMOS cascode widened to 80 um. The case is the row ``ota_load_headroom_hot``: the second-stage Vgs at least 0.1 V above the load stack's saturation voltage at ff and 125 C, at 1.08 V and 1.32 V.
      - ``loop`` prints ``load_headroom_v`` at ff_1p32V_m40C with the temperature at 125 C and both supplies.
-     - 0.10 to 0.11 V in an operating-point run of the OTA and bias at ff, 125 C. The row itself is not measured yet, because the loop bench refuses its figures at that point (row 2). The narrower second stage costs PMOS headroom at ss and 1.08 V. Still open, listed.
+     - 0.110 V at 1.08 V and 0.103 V at 1.32 V. Fixed, and kept as a row. The narrower second stage costs PMOS headroom at ss and 1.08 V, listed.
    * - 12
      - In phase 1 the second stage stays active and its Miller capacitor opposes S4. With 2.5 kOhm and 1 kOhm at the slow cold corner the reset time constant is about 40 ns, and half of the last output enters the next sample.
      - high
      - S4 and the first-stage short at most 400 Ohm each at ss, 1.08 V, -40 C, so the reset time constant with the Miller effect stays under 2.7 ns.
      - ``make switches`` for both resistances, ``step`` for the residual at p1e (row ``reset_residual``).
-     - S4 374 Ohm and the short 361 Ohm at ss_1p08V_m40C. The residual is in the README table.
+     - S4 374 Ohm and the short 361 Ohm at ss_1p08V_m40C, and the residual at p1e 0.024% there. Fixed.

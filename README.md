@@ -47,7 +47,43 @@ This is the first cut: every block is transistors at schematic level and the sta
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is extracted yet). Unless a row says otherwise it comes from the full `signoff run signoff/shelgain.toml` that `.ci/run` made on a clean clone of commit 28b15f5. The clock rows come from `signoff sim signoff/shelgain.toml clkgen_edges --corner NAME` on the same netlists. A dash means that the row does not run at that corner, and "refused" means that the bench printed no figure because its operating-point check failed (see `signoff/pending`).
+
+| Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ss_1p08V_125C | ff_1p32V_m40C | Status |
+|---|---|---|---|---|---|---|
+| function_typical (sine error, % of 1 V) | at most 1 | 0.084 | - | - | - | met |
+| function (sine error, % of 1 V) | at most 1 | 0.084 | 0.138 | 0.307 | 0.059 | met |
+| sampling delay of the sine fit (ns) | reported | 1.22 | 1.48 | 2.63 | 0.79 | printed |
+| gain_error with the typical code held (%) | at most 0.25 | 0.010 | 0.117 | 0.472 | 0.058 | open at ss_1p08V_125C |
+| gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.004 to 0.021 | - | - | - | met |
+| gain_error_untrimmed (%) | stretch, reported | 0.162 | 0.287 | 0.638 | 0.114 | printed |
+| input_offset, 10 samples (mV) | stretch, reported | -3.0 to 4.4 | - | - | - | printed |
+| trim_step (%) | at most 0.1 | 0.058 | - | - | - | met |
+| settling at 20 MS/s (% of step) | at most 0.25 | 0.004 | 0.007 | 0.054 | 0.004 | met |
+| settling_25msps (% of step) | stretch, 0.25 | 0.010 | 0.085 | 0.538 | 0.008 | missed at ss_1p08V_125C |
+| dynamic_range at 125 C (dB) | at least 58 | 60.7 | refused | refused | refused | open |
+| dynamic_range_stretch at 125 C (dB) | stretch, 62 | 60.7 | refused | refused | refused | missed |
+| phase_margin (deg) | at least 55 | 80.3 | 88.0 | refused | 74.8 | open at ss_1p08V_125C |
+| cm_phase_margin (deg) | at least 55 | 65.6 | 62.2 | refused | 63.5 | open at ss_1p08V_125C |
+| bias_startup (% of 420 uA) | 90 to 110 | 99.2 | 93.5 | 97.2 | 99.5 | met |
+| common-mode error at ready (mV) | reported | -3.3 | -0.6 | 6.6 | 0.0 | printed |
+| cm_drift over 100 cycles (mV) | at most 20 | 1.2 | 7.9 | 8.2 | 0.8 | met |
+| power (mW) | at most 4 | 1.87 | - | - | - | met |
+| model_agreement (% of 1 V) | at most 0.1 | not built | | | | open |
+| logic_bench, logic_reset | 0 | not built | | | | open |
+| flow rows (route, antenna, derate, slack) | as locked | not built | | | | open |
+| ota_load_headroom_hot (V), ff at 125 C | at least 0.1 | - | - | - | 0.111 at 1.08 V, 0.103 at 1.32 V | met |
+| reset_residual at the p1e edge (% of the output) | at most 0.03 | 0.0008 | 0.0236 | 0.0006 | 0.0057 | met |
+| clock p1e lead (ns) | at least 0.2 | 0.50 | 0.55 | 0.84 | 0.33 | met |
+| clock non-overlap p1 to p2, p2 to p1 (ns) | 0.4 to 1.6 | 0.96, 0.94 | 1.33, 1.32 | 1.51, 1.48 | 0.64, 0.63 | met |
+| clock edges p1, p2 (ns) | at most 0.5 | 0.27, 0.26 | 0.39, 0.36 | 0.42, 0.40 | 0.19, 0.17 | met |
+| clock runt pulses after run rises | 0 | 0 | 0 | 0 | 0 | met |
+| switches S1, S2, S3, S4 (Ohm) | 500, 1000, 200, 400 | - | 447, 868, 157, 374 | - | - | met |
+| first-stage short, X reset (Ohm) | 400, 5000 | - | 361, 1964 | - | - | met |
+
+The rows from ota_load_headroom_hot down are the project's own, from the design review. The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 contributes 40% of the noise power and phase 2 60%.
+
+The whole run took 26 minutes on 8 cores (154 CPU-minutes), which is over the 50 CPU-minutes that the plan allows, because a clock cycle of the stage costs about 6 s in ngspice.
 
 ## Getting started
 
