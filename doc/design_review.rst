@@ -30,7 +30,7 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - Settling loss at most 0.1% at both slow corners, DC gain at least 80 dB, the held-code sum budgeted at 0.2%.
      - ``trim`` gain_error and ``step`` settling_error_pct at ss_1p08V_m40C and ss_1p08V_125C.
-     - Gain error 0.014% at tt, 0.12% at ss_1p08V_m40C, 0.063% at ff_1p32V_m40C and 0.51% at ss_1p08V_125C, where the OTA's DC gain is about 59 dB (80 dB budgeted). Settling error at most 0.11%. Still open, listed.
+     - Gain error 0.010% at tt, 0.12% at ss_1p08V_m40C, 0.058% at ff_1p32V_m40C and 0.47% at ss_1p08V_125C, where the OTA's DC gain is about 59 dB (80 dB budgeted). Settling error at most 0.054%. Still open, listed.
    * - 4
      - A minimum-length transmission gate near mid-supply has both devices under threshold at ss, 1.08 V, -40 C, so every mid-supply switch sits in the hundreds of kOhm.
      - high
@@ -54,7 +54,7 @@ The plan of the stage was read against its specification before any circuit was 
      - medium
      - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model takes the same delay.
      - ``sine`` (fit tested in ``tests/test_sinefit.tcl``), and the model when it is built.
-     - ``sampling_delay_ns`` is 1.2 ns at tt, 2.6 ns at ss_1p08V_125C and 0.8 ns at ff_1p32V_m40C, and the sine error is at most 0.33% of 1 V. The model is not built yet, listed.
+     - ``sampling_delay_ns`` is 1.2 ns at tt, 2.6 ns at ss_1p08V_125C and 0.8 ns at ff_1p32V_m40C, and the sine error is at most 0.31% of 1 V. The model is not built yet, listed.
    * - 8
      - The phase-1 noise frozen when S3 opens is counted without the parasitic input capacitance, so the stretch dynamic range misses by over 1 dB.
      - medium
