@@ -11,7 +11,7 @@ TESTS := $(sort $(wildcard tests/test_*.tcl))
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff check demo switches clkgen-edges clean
+.PHONY: all netlists test signoff check demo switches clean
 
 all: netlists
 

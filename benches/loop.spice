@@ -67,7 +67,7 @@ Ltiectl tiectl vctl 1Meg
 .control
 op
 
-* Refuse every figure when the operating point is off
+* Check the operating point before any figure
 let outerror = max(abs(v(outp) - v(vocm)), abs(v(outn) - v(vocm)))
 let sumerror = max(abs(v(sump) - v(vicm)), abs(v(sumn) - v(vicm)))
 let outerrormv = 1e3*outerror
