@@ -15,6 +15,7 @@ Iref iref 0 10u
 Vp1 p1 0 0
 Vp1b p1b 0 {vddd}
 Vp1e p1e 0 0
+Vp1eb p1eb 0 {vddd}
 Vp2 p2 0 {vddd}
 Vp2b p2b 0 0
 
@@ -33,9 +34,9 @@ Rsourcen cm inn 200
 * The stage, wired from its leaves to reach the break points
 Xbias iref vbpc vbnc vbn vicm vocm vcmb vdda 0 bias
 Xota sump sumn otap otan outp outn p1 p1b p2 p2b vocm vcmb vctl iref vbpc vbnc vbn vdda 0 ota
-Xnetwork inp inn plp pln sump sumn outp outn vicm p1 p1b p1e p2 p2b vdda 0 network
-Xtrimp sump xp outp outn vicm p1 trim4 trim3 trim2 trim1 trim0 vdda vddd 0 trim
-Xtrimn sumn xn outn outp vicm p1 trim4 trim3 trim2 trim1 trim0 vdda vddd 0 trim
+Xnetwork inp inn plp pln sump sumn outp outn vicm p1 p1b p1e p1eb p2 p2b vdda 0 network
+Xtrimp sump xp outp outn vicm p1 p1b trim4 trim3 trim2 trim1 trim0 vdda vddd 0 trim
+Xtrimn sumn xn outn outp vicm p1 p1b trim4 trim3 trim2 trim1 trim0 vdda vddd 0 trim
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

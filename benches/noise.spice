@@ -21,6 +21,7 @@ Iref iref 0 10u
 Vp1 p1 0 {vddd}
 Vp1b p1b 0 0
 Vp1e p1e 0 {vddd}
+Vp1eb p1eb 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vddd}
 
@@ -37,7 +38,7 @@ Rsourcep cm inp 200
 Rsourcen cm inn 200
 
 Xcore vdda vddd 0 inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref
-+ p1 p1b p1e p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb shelgain_core
++ p1 p1b p1e p1eb p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb shelgain_core
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
@@ -112,6 +113,7 @@ set phase1 = "$&phase1"
 alter vp1 dc = 0
 alter vp1b dc = $vdddlevel
 alter vp1e dc = 0
+alter vp1eb dc = $vdddlevel
 alter vp2 dc = $vdddlevel
 alter vp2b dc = 0
 alter ropensump = 1

@@ -9,7 +9,7 @@ Vhigh high 0 {vddd}
 Vsweep sweep 0 0
 
 * Hold p1 and p1e on for S1, S3 and S4
-Xphase1 inp1 inn1 plp1 pln1 sump1 sumn1 outp1 outn1 vicm1 high 0 high 0 high vdda 0 network
+Xphase1 inp1 inn1 plp1 pln1 sump1 sumn1 outp1 outn1 vicm1 high 0 high 0 0 high vdda 0 network
 Binp1 inp1 0 V = 0.415 + 0.25*V(sweep)
 Binn1 inn1 0 V = 0.415 + 0.25*V(sweep)
 Vs1p plp1 inp1 10m
@@ -22,7 +22,7 @@ Vs4 outn1 outp1 10m
 
 * Hold p2 on for S2
 * S1, S3 and S4 see the same net on both sides here, so only S2 carries current.
-Xphase2 plp2 pln2 plp2 pln2 vicm2 vicm2 out2 out2 vicm2 0 high 0 high 0 vdda 0 network
+Xphase2 plp2 pln2 plp2 pln2 vicm2 vicm2 out2 out2 vicm2 0 high 0 high 0 high vdda 0 network
 Bplp2 plp2 0 V = 0.54 + 0.12*V(sweep)
 Vs2 pln2 plp2 10m
 Vicm2 vicm2 0 0.30
@@ -30,7 +30,7 @@ Vout2 out2 0 0.54
 
 * Set code 11111 for the own switches and X reset
 * The plate nodes are inside trim, so they are forced by their hierarchical names.
-Xtrimhigh vicm3 x3 own3 opp3 vicm3 high high high high high high vdda vddd 0 trim
+Xtrimhigh vicm3 x3 own3 opp3 vicm3 high 0 high high high high high vdda vddd 0 trim
 Bown3 own3 0 V = 0.29 + 0.62*V(sweep)
 Vopp3 opp3 0 0.60
 Vicm3 vicm3 0 0.30
@@ -42,7 +42,7 @@ Vbit1high xtrimhigh.plate1 own3 10m
 Vbit0high xtrimhigh.plate0 own3 10m
 
 * Set code 00000 for the opp switches and X reset
-Xtrimlow vicm4 x4 own4 opp4 vicm4 high 0 0 0 0 0 vdda vddd 0 trim
+Xtrimlow vicm4 x4 own4 opp4 vicm4 high 0 0 0 0 0 0 vdda vddd 0 trim
 Bopp4 opp4 0 V = 0.29 + 0.62*V(sweep)
 Vown4 own4 0 0.60
 Vicm4 vicm4 0 0.30

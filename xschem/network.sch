@@ -24,6 +24,7 @@ C {ipin.sym} -740 -200 0 0 {name=p9 lab=vicm}
 C {ipin.sym} -740 -170 0 0 {name=p10 lab=p1}
 C {ipin.sym} -740 -140 0 0 {name=p11 lab=p1b}
 C {ipin.sym} -740 -110 0 0 {name=p12 lab=p1e}
+C {ipin.sym} -740 -95 0 0 {name=p17 lab=p1eb}
 C {ipin.sym} -740 -80 0 0 {name=p13 lab=p2}
 C {ipin.sym} -740 -50 0 0 {name=p14 lab=p2b}
 C {iopin.sym} -700 -20 0 0 {name=p15 lab=vdda}
@@ -188,3 +189,19 @@ C {lab_pin.sym} 1200 150 0 0 {name=l84 lab=vss}
 T {Lower-plate parasitic to substrate, taken as 5% of the MIM
 (100 fF under C_S, 50 fF under C_F) because the cap_cmim model
 leaves it out. Replace it with extracted values once drawn.} 960 -280 0 0 0.2 0.2 {}
+T {S3 PMOS, side p} 760 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -170 0 0 {name=MP3P l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=14.56p ad=12.16p ps=83.64u pd=67.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 -140 0 1 {name=lMP3Pd lab=sump}
+C {lab_pin.sym} 760 -170 0 0 {name=lMP3Pg lab=p1eb}
+C {lab_pin.sym} 800 -200 0 1 {name=lMP3Ps lab=vicm}
+C {lab_pin.sym} 800 -170 0 1 {name=lMP3Pb lab=vdda}
+T {S3 PMOS, side n} 760 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 170 0 0 {name=MP3N l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=14.56p ad=12.16p ps=83.64u pd=67.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 200 0 1 {name=lMP3Nd lab=sumn}
+C {lab_pin.sym} 760 170 0 0 {name=lMP3Ng lab=p1eb}
+C {lab_pin.sym} 800 140 0 1 {name=lMP3Ns lab=vicm}
+C {lab_pin.sym} 800 170 0 1 {name=lMP3Nb lab=vdda}
+T {64u passes vicm up to 0.86 V, where the NMOS
+is off with vddd at 1.08 V.} 740 -120 0 0 0.2 0.2 {}

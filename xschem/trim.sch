@@ -11,6 +11,7 @@ C {iopin.sym} -700 -380 0 0 {name=p3 lab=own}
 C {iopin.sym} -700 -350 0 0 {name=p4 lab=opp}
 C {ipin.sym} -740 -320 0 0 {name=p5 lab=vicm}
 C {ipin.sym} -740 -290 0 0 {name=p6 lab=p1}
+C {ipin.sym} -740 -275 0 0 {name=p15 lab=p1b}
 C {ipin.sym} -740 -260 0 0 {name=p7 lab=trim4}
 C {ipin.sym} -740 -230 0 0 {name=p8 lab=trim3}
 C {ipin.sym} -740 -200 0 0 {name=p9 lab=trim2}
@@ -335,3 +336,10 @@ C {lab_pin.sym} 1920 130 0 1 {name=l240 lab=vddd}
 C {lab_pin.sym} 1880 160 0 0 {name=l241 lab=trim0}
 C {lab_pin.sym} 1920 190 0 1 {name=l242 lab=trim0b}
 C {lab_pin.sym} 1920 160 0 1 {name=l243 lab=vddd}
+T {X reset PMOS} -160 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -180 0 0 {name=MPRESET l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -120 -150 0 1 {name=l9r lab=x}
+C {lab_pin.sym} -160 -180 0 0 {name=l10r lab=p1b}
+C {lab_pin.sym} -120 -210 0 1 {name=l11r lab=vicm}
+C {lab_pin.sym} -120 -180 0 1 {name=l12r lab=vdda}
