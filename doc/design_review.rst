@@ -85,3 +85,51 @@ The plan of the stage was read against its specification before any circuit was 
      - S4 and the first-stage short at most 400 Ohm each at ss, 1.08 V, -40 C, so the reset time constant with the Miller effect stays under 2.7 ns.
      - ``make switches`` for both resistances, ``step`` for the residual at p1e (row ``reset_residual``).
      - S4 374 Ohm and the short 361 Ohm at ss_1p08V_m40C, and the residual at p1e 0.024% there. Fixed.
+
+Review of the redesign
+----------------------
+
+The change of plan for the OTA and its bias (``doc/redesign.rst``) was read by one reviewer who had no part in it and got only the specification and the changed plan. The reviewer worked the cases below by hand and in small decks of kit devices with ideal bias sources. The fixes are part of the redesign, and the present results are filled in as the runs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - R1
+     - At practical sizes the saturation voltages at 125 C are 0.16 to 0.22 V, not 0.145 V, so the five stack devices need about 0.95 V and leave a first-stage output window of only 0.41 to 0.46 V at vdda 1.08 V. A second-stage NMOS of W/L 40 to 60 at 500 uA has a Vgs of 0.55 to 0.61 V at ss, 125 C and 0.45 to 0.50 V at ff, 125 C, so the PMOS cascode leaves saturation at ss and the 75 dB floor is lost. Widening the device keeps a 0.10 V spread against a 0.05 V window.
+     - high
+     - The window is recomputed from the simulated saturation voltages, and the second stage's Vgs is made to follow it: its size and current are chosen by measurement at the hot points, with a current that tracks the window through a replica if sizing alone cannot hold both ss and ff.
+     - ``otaloop`` prints ``stack_margin_v`` and ``dc_gain_db`` at every corner and at ff and ss, 125 C with both supplies.
+     - Open.
+   * - R2
+     - An input pair with 1.4 pF of gate capacitance a side drops the feedback factor to 0.22. At 200 MHz the closed-loop time constant is then 3.6 ns and the settling loss 0.5% at the slow corner, and 1/(A·beta) at 75 dB is 0.081%.
+     - high
+     - The input capacitance is held near 0.5 pF a side (input devices of about 250 to 300/0.4 um), and the bandwidth and gain floors are taken with the real feedback factor: unity-gain bandwidth at least 1/(2 pi beta 2.75 ns) and DC gain at least 1/(0.0006 beta).
+     - ``step`` at both slow corners; ``otaloop`` prints the gain and margin in the real feedback network.
+     - Open.
+   * - R3
+     - A tenth-scale vcmb replica without a Miller capacitor has 68 dB from vcmb to its output and a pole at 0.9 MHz. With a small amplifier of gain 30 and 10 pF at vcmb the loop crosses near 31 MHz with -221 degrees and is unstable. Making the pole at vcmb dominant needs an amplifier so weak that vcmb takes milliseconds to start.
+     - high
+     - The replica keeps a scaled Miller capacitor and nulling resistor, so its dominant pole sits inside the replica, and the amplifier is fast enough that its pole lies well above the loop's crossover.
+     - ``loop`` prints the replica loop's phase margin (at least 55 degrees at every corner); ``startup`` holds the common-mode error at ready within 5 mV.
+     - Open.
+   * - R4
+     - The output common-mode error is the main OTA's needed control voltage less vcmb, which the loop gain does not reduce. With tenth-size replica devices (2/1 um control device against 20/1 um) the control pair and the mirrors give about 3.5 mV sigma, so a 3 sigma sample sits about 10 mV from vocm.
+     - medium
+     - The replica's control device gets at least 6 um2 and the main one about 60 um2, and the replica's mirrors at least a quarter of the main area.
+     - ``loop`` and ``startup`` on fixed-seed mismatch samples.
+     - Open.
+   * - R5
+     - Tying the summing nodes at the level that phase 2 measures (about 30 mV from vicm) contradicts a deck check that the summing nodes sit within 5 mV of vicm, so such a deck would print nothing.
+     - medium
+     - ``loop`` and ``noise`` keep their summing nodes tied at vicm and their check as it is. ``otaloop`` ties them at the measured phase-2 level and checks them within 5 mV of that level.
+     - ``otaloop``, ``loop`` and ``noise`` at every corner.
+     - Open.
+
+Cases worked through and found sound: the power with both replicas (about 2.2 mW), the dynamic range with 1.5 pF at the input (about 60.8 dB), the refresh of the common mode by ready (about 0.5 mV), and S3's channel charge. The reviewer's estimate of vicm is lower than the plan's, 0.38 to 0.55 V at vdda 1.08 V and 0.62 to 0.79 V at 1.32 V. A transmission gate of 40 and 80 um at L 0.5 um gives 91 to 208 Ohm from 0.41 to 0.55 V at ss, -40 C and 1.08 V, and 302 Ohm at 0.62 V, so S3 needs about 1.5 times that width where vicm is highest. The common-mode loop's margin could not be judged without sizes.
