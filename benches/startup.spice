@@ -28,11 +28,11 @@ Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 
-Xdut vdda vddd 0 inp inn outp outn clk rst_n ready trim4 trim3 trim2 trim1 trim0 iref shelgain
-
 * ADC sampling capacitors
 Cloadp outp 0 1p
 Cloadn outn 0 1p
+
+Xdut vdda vddd 0 inp inn outp outn clk rst_n ready trim4 trim3 trim2 trim1 trim0 iref shelgain
 
 .control
 save v(outp) v(outn) v(ready) v(vddd) v(xdut.vocm) @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids]

@@ -5,42 +5,16 @@ shelgain step bench
 .param period=50n
 .param edge=0.2n
 .param step=0.25
+.param code=16
 
-* Supplies and reference
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref iref 0 10u
+.include $ROOT/benches/core_stimulus.spice
 
-* Differential step of 0.5 V through 200 Ohm per side, in phase 1 of cycle 8
-Vcm cm 0 {vdd/2}
+* Differential step of 0.5 V in phase 1 of cycle 8
 Vstepp sourcep cm PWL(0 {-step/2} {8*period+2n} {-step/2} {8*period+2n+edge} {step/2})
 Vstepn sourcen cm PWL(0 {step/2} {8*period+2n} {step/2} {8*period+2n+edge} {-step/2})
-Rsourcep sourcep inp 200
-Rsourcen sourcen inn 200
-
-* Clock, reset and mid-scale code
-Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {period/2-edge} {period})
-Rclk clksource clk 100
-Vrst rst_n 0 PWL(0 0 10n 0 {10n+edge} {vddd})
-Vtrim4 trim4 0 {vddd}
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-
-Xdut vdda vddd 0 inp inn outp outn clk rst_n ready trim4 trim3 trim2 trim1 trim0 iref shelgain
-
-* ADC sampling capacitors
-Cloadp outp 0 1p
-Cloadn outn 0 1p
-
-* Start the charge on the cmfb capacitors at its settled level. The 1 MH tie is
-* a short in the operating point and carries under 1 pA in the transient.
-Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(xdut.vcmb) - v(xdut.vocm)
-Ltiectl tiectl xdut.vctl 1Meg
 
 .control
-save v(outp) v(outn) v(xdut.p1e) v(vddd)
+save v(outp) v(outn) v(p1e) v(vddd)
 
 * Run at 20 MS/s
 tran 0.5n 500n
@@ -52,7 +26,7 @@ meas tran aftern find v(outn) at=449e-9
 let after = afterp - aftern
 meas tran vdddnow find v(vddd) at=1e-9
 let half = vdddnow/2
-meas tran resetedge when v(xdut.p1e)=$&half fall=1 from=451e-9
+meas tran resetedge when v(p1e)=$&half fall=1 from=451e-9
 meas tran residualp find v(outp) at=$&resetedge
 meas tran residualn find v(outn) at=$&resetedge
 let residual = residualp - residualn

@@ -9,8 +9,13 @@ namespace eval trimbench {
     variable root $::root
     variable period 50e-9
     variable warmup 8
-    # Take two cycles a point. At typical the reading after one cycle already lay within 3e-6 V of the settled one.
-    variable cycles 2
+    variable cycles 3
+    # Take a reading once the output common mode spans at most 0.1 mV over the last three
+    # phase-2 ends. While it loses at least a twentieth of its error a cycle, under 1 mV is
+    # then left, and a ring with a period of two or three cycles shows in the span.
+    variable settled_span 0.1e-3
+    variable window 3
+    variable settle_limit 120
     variable lead 1e-9
     variable step 0.5e-9
     variable inputs {0.2 -0.2}
@@ -123,10 +128,11 @@ proc trimbench::write_deck {path title header netlist top} {
     variable root
     set handle [open $path w]
     puts $handle "* $title"
-    foreach included [list $header $netlist $top] {
+    set stimulus [file join $root benches core_stimulus.spice]
+    set circuit [file join $root benches trim_run.spice]
+    foreach included [list $header $netlist $top $stimulus $circuit] {
         puts $handle ".include \"[file normalize $included]\""
     }
-    puts $handle ".include \"[file join $root benches trim_run.spice]\""
     puts $handle ".end"
     close $handle
 }
@@ -151,7 +157,7 @@ proc trimbench::spiceinit {folder} {
 proc trimbench::start {name folder deck header points} {
     variable period
     variable warmup
-    variable cycles
+    variable settle_limit
     upvar #0 trimbench::session_$name session
     set here [pwd]
     cd $folder
@@ -162,9 +168,8 @@ proc trimbench::start {name folder deck header points} {
     }
     fconfigure $channel -buffering line -translation lf
     array set session [list channel $channel log [open [file join $folder trim_$name.log] w] \
-                           markers 0 started 0 point 0 \
-                           vdd [header_param $header vdd] vddd [header_param $header vddd] \
-                           stop [expr {($warmup + $cycles * $points) * $period}]]
+                           markers 0 started 0 cycle 0 vddd [header_param $header vddd] \
+                           stop [expr {($warmup + $settle_limit * $points) * $period}]]
     set reply [send $name [list "set num_threads=1" "set numdgt=12" "source [file tail $deck]"]]
     if {![regexp -line {^Circuit: } [join $reply \n]]} {
         error "ngspice ($name) loaded no circuit from $deck; see trim_$name.log"
@@ -217,39 +222,26 @@ proc trimbench::finish {name} {
     unset session
 }
 
-# Measure one code at both input points
-proc trimbench::measure {name code run} {
-    variable inputs
-    variable pins
+# Run cycle by cycle until the output common mode has settled
+# An early end or a failed value goes back in the reading, where the tester refuses it.
+proc trimbench::settle {name label least commands} {
     variable period
-    variable warmup
-    variable cycles
     variable lead
     variable step
+    variable settled_span
+    variable window
+    variable settle_limit
     upvar #0 trimbench::session_$name session
     set sentinel $tester::sentinel
-    set reading [dict create code $code run $run end_time $sentinel expected_end_time $sentinel \
-                     vout_a $sentinel vout_b $sentinel vin_a $sentinel vin_b $sentinel]
-    set shortfall -1
+    set commons {}
+    set span ?
+    for {set count 1} {$count <= $settle_limit} {incr count} {
 
-    # Set the code pins
-    set commands {}
-    foreach pin $pins bit [split [tester::bits $code] {}] {
-        lappend commands "alter v$pin dc=[expr {$bit ? $session(vddd) : 0.0}]"
-    }
-
-    foreach input $inputs point {a b} {
-        incr session(point)
-        set expected [expr {($warmup + $cycles * $session(point)) * $period - $lead}]
-
-        # Apply the input about mid-supply
-        set common [expr {$session(vdd) / 2.0}]
-        lappend commands "alter vinp dc=[expr {$common + $input / 2.0}]" "alter vinn dc=[expr {$common - $input / 2.0}]"
-
-        # Clear the values and run to the phase-2 end
+        # Clear the values and run to the next phase-2 end
+        incr session(cycle)
+        set expected [expr {$session(cycle) * $period - $lead}]
         lappend commands "let trim_end = $sentinel" "let trim_vout = $sentinel" "let trim_vin = $sentinel" \
-            "let trim_common = $sentinel"
-        lappend commands "delete all" [format "stop when time = %.12g" $expected]
+            "let trim_common = $sentinel" "delete all" [format "stop when time = %.12g" $expected]
         if {$session(started)} {
             lappend commands resume
         } else {
@@ -271,27 +263,72 @@ proc trimbench::measure {name code run} {
             "let trim_common = (v(outp)[trim_count-1] + v(outn)[trim_count-1]) / 2"
             "print trim_end" "print trim_vout" "print trim_vin" "print trim_common"
         }]
-        set values [dict create]
+        set values [dict create trim_end $sentinel trim_vout $sentinel trim_vin $sentinel trim_common $sentinel]
         foreach line $reply {
             if {[regexp {^(?:\w+\.)?(trim_\w+) = (\S+)$} [string trim $line] -> key value]} {
                 dict set values $key $value
             }
         }
-        set common ?
-        if {[dict exists $values trim_common] && [tester::number [dict get $values trim_common]]} {
-            set common [format %.4f [dict get $values trim_common]]
+        dict set values expected $expected
+        dict set values count $count
+
+        # Stop at an early end or a failed value
+        set end [dict get $values trim_end]
+        set common [dict get $values trim_common]
+        if {![tester::number $end] || $end < $expected * (1.0 - 1e-9)
+                || ![tester::number $common] || $common == $sentinel} {
+            return $values
         }
-        foreach {key field} [list trim_vout vout_$point trim_vin vin_$point] {
-            if {[dict exists $values $key]} {
-                dict set reading $field [dict get $values $key]
+
+        # Judge the span of the last few phase-2 ends
+        set commons [lrange [linsert $commons end $common] end-[expr {$window - 1}] end]
+        if {[llength $commons] == $window} {
+            set span [expr {[tcl::mathfunc::max {*}$commons] - [tcl::mathfunc::min {*}$commons]}]
+            if {$count >= $least && $span <= $settled_span} {
+                return $values
             }
+        }
+    }
+    error "$label: the output common mode still spanned [format %.4f [expr {1e3 * $span}]] mV\
+           over the last $window phase-2 ends after $settle_limit cycles"
+}
+
+# Measure one code at both input points
+proc trimbench::measure {name code run} {
+    variable inputs
+    variable pins
+    variable warmup
+    variable cycles
+    upvar #0 trimbench::session_$name session
+    set sentinel $tester::sentinel
+    set label "$name reading of code $code, run $run"
+    set reading [dict create code $code run $run end_time $sentinel expected_end_time $sentinel \
+                     vout_a $sentinel vout_b $sentinel vin_a $sentinel vin_b $sentinel \
+                     common_a $sentinel common_b $sentinel]
+    set shortfall -1
+    set counts {}
+
+    # Set the code pins
+    set commands {}
+    foreach pin $pins bit [split [tester::bits $code] {}] {
+        lappend commands "alter v$pin dc=[expr {$bit ? $session(vddd) : 0.0}]"
+    }
+
+    foreach input $inputs point {a b} {
+
+        # Apply the input about the common mode and wait for the output to settle
+        lappend commands "alter vsourcep dc=[expr {$input / 2.0}]" "alter vsourcen dc=[expr {-$input / 2.0}]"
+        set least [expr {$session(started) ? $cycles : $warmup + $cycles}]
+        set values [settle $name $label $least $commands]
+        set commands {}
+        lappend counts [dict get $values count]
+        foreach {key field} [list trim_vout vout_$point trim_vin vin_$point trim_common common_$point] {
+            dict set reading $field [dict get $values $key]
         }
 
         # Keep the worse end of the two points
-        set end $sentinel
-        if {[dict exists $values trim_end]} {
-            set end [dict get $values trim_end]
-        }
+        set end [dict get $values trim_end]
+        set expected [dict get $values expected]
         if {![tester::number $end]} {
             set short Inf
         } elseif {$end < $expected * (1.0 - 1e-9)} {
@@ -308,8 +345,16 @@ proc trimbench::measure {name code run} {
 
     set gain ?
     catch {set gain [format %.6f [tester::gain $reading]]}
-    say "$name code $code ([tester::bits $code]) run $run: gain $gain, output common mode $common V\
-         at [format %.4g [expr {[dict get $reading end_time] * 1e9}]] ns"
+    set commons {}
+    foreach point {a b} {
+        set common [dict get $reading common_$point]
+        if {[tester::number $common]} {
+            set common [format %.6f $common]
+        }
+        lappend commons $common
+    }
+    say "$name code $code ([tester::bits $code]) run $run: gain $gain, output common mode [join $commons { and }] V\
+         after [join $counts { and }] cycles, at [format %.4g [expr {[dict get $reading end_time] * 1e9}]] ns"
     return $reading
 }
 

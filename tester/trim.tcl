@@ -7,7 +7,8 @@ namespace eval tester {
     variable target 2.0
     variable codes 32
     variable sentinel 9.99e9
-    variable fields {code run end_time expected_end_time vout_a vout_b vin_a vin_b}
+    variable common_move 1e-3
+    variable fields {code run end_time expected_end_time vout_a vout_b vin_a vin_b common_a common_b}
     variable values {vout_a vout_b vin_a vin_b}
 }
 
@@ -56,6 +57,7 @@ proc tester::check {reading code run earlier} {
     variable fields
     variable values
     variable sentinel
+    variable common_move
     set label "reading of code $code, run $run"
 
     # Check every field
@@ -87,6 +89,16 @@ proc tester::check {reading code run earlier} {
     set expected [dict get $reading expected_end_time]
     if {$end < $expected * (1.0 - 1e-9)} {
         error "$label: the run ended at [format %.9g $end] s, short of [format %.9g $expected] s"
+    }
+
+    # Refuse a common mode that moved between the input points
+    set first [dict get $reading common_a]
+    set second [dict get $reading common_b]
+    set move [expr {$second - $first}]
+    if {abs($move) > $common_move} {
+        error "$label: the output common mode moved by [format %.3f [expr {1e3 * $move}]] mV between its input points\
+               ([format %.6f $first] V, then [format %.6f $second] V), more than\
+               [format %.3g [expr {1e3 * $common_move}]] mV, so it had not settled"
     }
 
     # Refuse stale values

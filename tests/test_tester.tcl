@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tester trim.tcl]
 set cases [file join $root tests cases tester]
 
-# Read a gain table
+# Read a table of gains, with the common mode at both points where it is given
 proc load_table {name} {
     set handle [open [file join $::cases $name]]
     set gains [dict create]
@@ -16,8 +16,7 @@ proc load_table {name} {
         if {[string trim $line] eq {} || [string match #* $line]} {
             continue
         }
-        lassign $line code gain
-        dict set gains $code $gain
+        dict set gains [lindex $line 0] [lrange $line 1 end]
     }
     close $handle
     if {[dict size $gains] != 32} {
@@ -26,24 +25,25 @@ proc load_table {name} {
     return $gains
 }
 
-# Build a reading from a gain
+# Build a reading from a gain and the common mode at both points
 # Inputs of +-0.25 V and an offset of 2^-9 V keep dyadic gains exact.
-proc reading {code run gain} {
+proc reading {code run gain {common_a 0.6} {common_b 0.6}} {
     set offset [expr {pow(2, -9)}]
     return [dict create code $code run $run end_time 7.49e-7 expected_end_time 7.49e-7 \
                 vin_a 0.25 vin_b -0.25 \
-                vout_a [expr {0.25 * $gain + $offset}] vout_b [expr {-0.25 * $gain + $offset}]]
+                vout_a [expr {0.25 * $gain + $offset}] vout_b [expr {-0.25 * $gain + $offset}] \
+                common_a $common_a common_b $common_b]
 }
 
 # Serve readings from a table
 proc bench {gains code run} {
     lappend ::asked $code
-    return [reading $code $run [dict get $gains $code]]
+    return [reading $code $run {*}[dict get $gains $code]]
 }
 
 # Serve readings with one fault
 proc faulty {gains fault at code run} {
-    set record [reading $code $run [dict get $gains $code]]
+    set record [reading $code $run {*}[dict get $gains $code]]
     if {$run == $at} {
         set record [apply [list {record previous} $fault] $record $::previous]
     }
@@ -83,7 +83,7 @@ foreach {name code} {
 } {
     test pick-$name "nearest code to 2 in $name" -body {
         set result [search_table $name]
-        set expected [dict get [load_table $name] $code]
+        set expected [lindex [dict get [load_table $name] $code] 0]
         list [dict get $result code] [expr {abs([dict get $result gain] - $expected) < 1e-12}]
     } -result [list $code 1]
 }
@@ -149,6 +149,40 @@ test refuse-rising "gain that rises with the code" -body {
 test refuse-wrong-code "reading of another code" -body {
     refusal crossing_13_lower_nearer.txt {dict set record code 9} 2
 } -match glob -result "reading of code 8, run 2: it carries code 9"
+
+test refuse-common-missing "missing common mode names the reading" -body {
+    refusal crossing_13_lower_nearer.txt {dict unset record common_a; set record} 1
+} -match glob -result "reading of code 16, run 1: common_a is missing"
+
+test refuse-common-garbled "garbled common mode names the reading" -body {
+    refusal crossing_13_lower_nearer.txt {dict set record common_b 0.6.1} 2
+} -match glob -result "reading of code 8, run 2: common_b is garbled*"
+
+test refuse-common-sentinel "common mode left at the sentinel" -body {
+    refusal crossing_13_lower_nearer.txt {dict set record common_b 9.99e9} 3
+} -match glob -result "reading of code 12, run 3: common_b still holds the sentinel*"
+
+# Refuse a common mode that moved between the input points
+test refuse-common-rising "common mode rising by 1.2 mV" -body {
+    refusal common_mode_moving_at_12.txt {set record} 0
+} -result "reading of code 12, run 3: the output common mode moved by 1.200 mV between its input points\
+           (0.600000 V, then 0.601200 V), more than 1 mV, so it had not settled"
+
+test refuse-common-falling "common mode falling by 1.2 mV" -body {
+    refusal common_mode_moving_at_12.txt {dict set record common_b 0.5983; set record} 2
+} -match glob -result "reading of code 8, run 2: the output common mode moved by -1.200 mV between its input points\
+           (0.599500 V, then 0.598300 V)*"
+
+test accept-common-within "moves of 0.9 mV either way are accepted" -body {
+    set ::previous {}
+    set gains [load_table common_mode_moving_at_12.txt]
+    set result [tester::search [list faulty $gains {dict set record common_b 0.6009; set record} 3]]
+    set moves {}
+    foreach reading [dict get $result readings] {
+        lappend moves [format %.1f [expr {1e3 * ([dict get $reading common_b] - [dict get $reading common_a])}]]
+    }
+    list [dict get $result code] $moves
+} -result {13 {-0.9 0.9 0.9 0.0 0.0}}
 
 # Compute gain error and offset
 test gain-error-high "gain error above 2" -body {

@@ -117,6 +117,36 @@ test standin-typical "stand-in at typical reuses the search" -body {
         [regexp {search readings serve} [dict get $figures output]]
 } -result {0 14 1 1 1}
 
+# Wait for the common mode
+# It falls as 20 mV exp(-t/300 ns). Its span over three phase-2 ends first falls under 0.1 mV
+# at the end at 1349 ns (cycle 27), so the first point is read there and the second three
+# cycles later.
+test standin-settling "first reading waits for the common mode" -body {
+    set figures [run_bench settling header_standin_typical.spice standin_settling_top.spice]
+    set output [dict get $figures output]
+    regexp {typical code 16 \(10000\) run 1: gain (\S+), output common mode (\S+) and (\S+) V after (\d+) and (\d+) cycles, at (\S+) ns} \
+        $output -> gain common_a common_b count_a count_b end
+    set expected_a [expr {0.6 + 0.02 * exp(-1349.0 / 300.0)}]
+    set expected_b [expr {0.6 + 0.02 * exp(-1499.0 / 300.0)}]
+    puts "  common mode $common_a and $common_b V, expected near $expected_a and $expected_b V"
+    list [dict get $figures failed] [dict get $figures trim_code] $count_a $count_b $end \
+        [near $common_a $expected_a 2e-6] [near $common_b $expected_b 2e-6] [near $gain 1.9973 1e-6]
+} -result {0 14 27 3 1499 1 1 1}
+
+test standin-drifting "common mode that never settles fails the bench" -body {
+    set figures [run_bench drifting header_standin_typical.spice standin_drifting_top.spice]
+    list [dict get $figures failed] [dict exists $figures trim_code] \
+        [regexp {trim: failed: typical reading of code 16, run 1: the output common mode still spanned 0\.2000 mV over the last 3 phase-2 ends after 120 cycles} \
+             [dict get $figures output]]
+} -result {1 0 1}
+
+test standin-input-common "common mode that follows the input is refused" -body {
+    set figures [run_bench input_common header_standin_typical.spice standin_input_common_top.spice]
+    list [dict get $figures failed] [dict exists $figures trim_code] \
+        [regexp {trim: failed: reading of code 16, run 1: the output common mode moved by -2\.400 mV between its input points \(0\.601200 V, then 0\.598800 V\)} \
+             [dict get $figures output]]
+} -result {1 0 1}
+
 # Refuse failed runs
 test broken-deck "ngspice error fails the bench" -body {
     set figures [run_bench broken header_standin_hot.spice standin_broken_top.spice]
@@ -135,12 +165,12 @@ test early-end "transient that ends before the reading is refused" -body {
     set header [file join $cases header_standin_typical.spice]
     trimbench::write_deck $deck "early end" $header [file join $cases standin_cells.spice] [file join $cases standin_top.spice]
     trimbench::start early $path $deck [slurp $header] 12
-    set trimbench::session_early(stop) 650e-9
+    set trimbench::session_early(stop) 720e-9
     catch {tester::search [list trimbench::measure early]} message
     trimbench::finish early
     puts "  refused: $message"
     set message
-} -match glob -result "reading of code 8, run 2: the run ended at 6.5e-07 s, short of 7.99e-07 s"
+} -match glob -result "reading of code 8, run 2: the run ended at 7.2e-07 s, short of 7.99e-07 s"
 
 # Report and exit
 file delete -force $scratch

@@ -1,0 +1,38 @@
+* Core stimulus
+
+* Supplies and reference
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref iref 0 10u
+
+* Inputs through 200 Ohm per side, each deck drives sourcep and sourcen about cm
+Vcm cm 0 {vdd/2}
+Rsourcep sourcep inp 200
+Rsourcen sourcen inn 200
+
+* Clock and run through 100 Ohm
+* run rises 2 ns into the first phase 1, as seq raises it just after a rising clk edge.
+Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {period/2-edge} {period})
+Rclk clksource clk 100
+Vrun runsource 0 PWL(0 0 2n 0 {2n+edge} {vddd})
+Rrun runsource run 100
+
+* Trim pins at the code that the deck gives
+Vtrim4 trim4 0 {vddd*floor(code/16)}
+Vtrim3 trim3 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+Vtrim2 trim2 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+Vtrim1 trim1 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0 trim0 0 {vddd*(code - 2*floor(code/2))}
+
+Xclkgen clk run p1 p1b p1e p1eb p2 p2b vddd 0 clkgen
+Xdut vdda vddd 0 inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref
++ p1 p1b p1e p1eb p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb shelgain_core
+
+* ADC sampling capacitors
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+* Tie the cmfb control node to its settled level for the operating point only.
+* The 1 MH inductor is a short at DC and carries under 1 pA in the transient.
+Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(vcmb) - v(vocm)
+Ltiectl tiectl vctl 1Meg

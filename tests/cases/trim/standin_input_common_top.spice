@@ -1,0 +1,7 @@
+* Stand-in whose common mode moves 6 mV a volt with the differential input
+
+.subckt shelgain_core vdda vddd vss inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref
++ p1 p1b p1e p1eb p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb
+Xstage vdda vddd vss inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref vctl vcmb vocm drift standin_stage
+Bdrift drift vss V = 0.006*(v(inp)-v(inn))
+.ends

@@ -85,6 +85,8 @@ The rows from ota_load_headroom_hot down are the project's own, from the design 
 
 The whole run took 26 minutes on 8 cores (154 CPU-minutes), which is over the 50 CPU-minutes that the plan allows, because a clock cycle of the stage costs about 6 s in ngspice.
 
+Only the sine and startup benches simulate seq, since it acts only at start-up. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.8 s and a cycle of the whole stage with seq 6.6 s, as the wall time of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` divided by its cycles (133 cycles of the core with the present bench, 140 cycles of the stage with the bench of commit b9ab8bf).
+
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, Yosys, ngspice 45 with OSDI, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. signoff judges every figure against the locked limits of the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
