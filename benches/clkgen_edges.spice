@@ -17,12 +17,14 @@ Rrun run_source run 100
 Xdut clk run p1 p1b p1e p1eb p2 p2b vddd 0 clkgen
 
 * switch gate loads
-Cp1 p1 0 0.8p
-Cp1b p1b 0 1.5p
-Cp1e p1e 0 0.25p
-Cp1eb p1eb 0 0.05p
+* p1e and p1eb carry S3 (48u and 160u a side). Their gate charge over a full
+* swing at tt, with vicm at 0.6 and 0.86 V, gives at most 0.23 pF and 1.02 pF.
+Cp1 p1 0 0.81p
+Cp1b p1b 0 1.86p
+Cp1e p1e 0 0.2p
+Cp1eb p1eb 0 0.73p
 Cp2 p2 0 0.3p
-Cp2b p2b 0 0.6p
+Cp2b p2b 0 0.65p
 
 .save v(clk) v(run) v(vddd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) i(Vddd)
 
