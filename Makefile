@@ -11,7 +11,7 @@ TESTS := $(sort $(wildcard tests/test_*.tcl))
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff check demo switches clean
+.PHONY: all netlists layout picture test signoff check demo switches crossings clean
 
 all: netlists
 
@@ -33,12 +33,27 @@ build/seq/seq.v: rtl/seq.sv scripts/seq.ys
 $(SEQ): build/seq/seq.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl build/seq/seq.v $@
 
+# Draw the OTA in Magic, a flat GDS and .mag under build/layout
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Layout picture for the datasheet
+picture: doc/ota_layout.png
+
+doc/ota_layout.png: build/layout/ota.gds layout/picture.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
 test: netlists
 	@start=$$(date +%s); \
 	for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done; \
 	echo "== tests took $$(( $$(date +%s) - start )) s"
 
-signoff: netlists
+signoff: netlists layout
 	@start=$$(date +%s); \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
 	echo "== signoff took $$(( $$(date +%s) - start )) s"
@@ -53,6 +68,10 @@ demo: netlists
 # Switch on-resistance against the budget at slow, cold and low supply
 switches: netlists
 	signoff sim signoff/shelgain.toml switches --corner ss_1p08V_m40C --samples 0
+
+# Each block's shortest bench at the crossings, recorded in doc/crossings.md
+crossings: netlists
+	tclsh crossings/crossings.tcl
 
 clean:
 	rm -rf build

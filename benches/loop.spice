@@ -49,14 +49,23 @@ Ibreakn 0 outn DC 0 AC 0
 * Ties to the levels that the stored charge sets. A 1 MH inductor is a short at
 * DC, so gate and junction leakage cannot move the operating point as it does
 * across a 1 GOhm resistor (tens of mV), and it is over 6 GOhm from 1 kHz up.
-Bsump tiesump 0 V = v(vicm) + kfb*(v(outp) - v(vocm))
-Bsumn tiesumn 0 V = v(vicm) + kfb*(v(outn) - v(vocm))
+* The summing nodes follow the differential output only, so the DC solution
+* cannot settle where the outputs lift the summing nodes into the tail.
+Bsump tiesump 0 V = v(vicm) + kfb*(v(outp) - v(outn))/2
+Bsumn tiesumn 0 V = v(vicm) - kfb*(v(outp) - v(outn))/2
 Ltiesump tiesump sump 1Meg
 Ltiesumn tiesumn sumn 1Meg
 Ltieplp cm plp 1Meg
 Ltiepln cm pln 1Meg
 Ltiexp vicm xp 1Meg
 Ltiexn vicm xn 1Meg
+* Second replica of the vcmb loop, broken between its amplifier and its
+* control gate, loaded by both refresh capacitors as in phase 1
+Xreplica iref vicm vbpc vbnc vbn vocm repamp repgate vdda 0 cmrep
+Vbreakrep repamp repgate DC 0 AC 0
+Ibreakrep 0 repgate DC 0 AC 0
+XCrefload repamp 0 cap_cmim w=17.8e-6 l=17.8e-6 m=1
+
 Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(vcmb) - v(vocm)
 Ltiectl tiectl vctl 1Meg
 
@@ -82,6 +91,7 @@ let headroom = min(headroomp, headroomn)
 * outputs are within 25 mV of vocm and the OTA is clearly not railed.
 if outerror <= 25e-3 and sumerror <= 25e-3
   echo load_headroom_v = $&headroom
+  echo cm_offset_mv = $&outcmmv
 end
 if outerror > 5e-3 or sumerror > 5e-3
   echo operating point off by more than 5 mV, no loop figure printed
@@ -111,6 +121,15 @@ else
   alter @ibreakp[acmag] = 0.5
   alter @ibreakn[acmag] = 0.5
   alter @ibreakn[acphase] = 0
+  ac dec 20 1k 10G
+
+  * Replica loop, voltage then current injection
+  alter @ibreakp[acmag] = 0
+  alter @ibreakn[acmag] = 0
+  alter @vbreakrep[acmag] = 1
+  ac dec 20 1k 10G
+  alter @vbreakrep[acmag] = 0
+  alter @ibreakrep[acmag] = 1
   ac dec 20 1k 10G
 
   * Combine the injections into each return ratio
@@ -155,6 +174,25 @@ else
   echo differential crossover $&dmcrossmhz MHz, common-mode crossover $&cmcrossmhz MHz
   echo phase_margin_deg = $&pmdm
   echo cm_phase_margin_deg = $&pmcm
+  setplot ac5
+  let tvr = -v(repamp)/v(repgate)
+  setplot ac6
+  let irep = i(vbreakrep)
+  let tir = -irep/(irep + 1)
+  let trep = (ac5.tvr*tir - 1)/(ac5.tvr + tir + 2)
+  let repsign = real(trep[0])/abs(real(trep[0]))
+  let repdb = db(trep)
+  let repphase = 180/pi*cph(trep)
+  meas ac repcross when repdb=0 fall=1
+  meas ac repphasecross find repphase when repdb=0 fall=1
+  let pmrep = 180 + repphasecross
+  let repcrossmhz = repcross/1e6
+  echo replica loop crossover $&repcrossmhz MHz, sign $&repsign
+  if repsign < 0
+    echo the replica loop has the wrong sign, no replica margin printed
+  else
+    echo replica_phase_margin_deg = $&pmrep
+  end
 end
 .endc
 

@@ -46,8 +46,10 @@ Cloadn outn 0 1p
 * DC and over 6 GOhm from 1 kHz up, and it makes no noise. The series resistors
 * open the ties of the summing nodes, plates and X in phase 1, where their
 * switches give them a DC path.
-Bsump tiesump 0 V = v(vicm) + kfb*(v(outp) - v(vocm))
-Bsumn tiesumn 0 V = v(vicm) + kfb*(v(outn) - v(vocm))
+* The summing nodes follow the differential output only, so the DC solution
+* cannot settle where the outputs lift the summing nodes into the tail.
+Bsump tiesump 0 V = v(vicm) + kfb*(v(outp) - v(outn))/2
+Bsumn tiesumn 0 V = v(vicm) - kfb*(v(outp) - v(outn))/2
 Ltiesump tiesump opensump 1Meg
 Ltiesumn tiesumn opensumn 1Meg
 Ltieplp cm openplp 1Meg
