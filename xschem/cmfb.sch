@@ -153,10 +153,10 @@ ten fingers of 6 um as in the vcmb replica} 730 -384 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -450 0 1 {name=l66 lab=vdda}
 C {lab_pin.sym} 720 -420 0 1 {name=l67 lab=vdda}
 C {lab_pin.sym} 680 -420 0 0 {name=l68 lab=vctl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MNDIODE l=4u w=134u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=25.058p ad=22.78p ps=154.88u pd=140.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MNDIODE l=1u w=33.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X as=6.834p ad=4.556p ps=42.24u pd=28.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {quarter-load diode 134/4, half the quarter loads,
-twenty fingers of 6.7 um as in the vcmb replica} 730 -264 0 0 0.15 0.15 {}
+T {quarter-load diode 33.5/1, half the quarter loads,
+five fingers of 6.7 um as in the vcmb replica} 730 -264 0 0 0.15 0.15 {}
 N 720 -390 720 -360 {lab=}
 N 720 -360 720 -330 {lab=}
 N 720 -360 680 -360 {lab=}
@@ -164,7 +164,3 @@ N 680 -360 680 -300 {lab=}
 C {lab_pin.sym} 720 -360 0 1 {name=l69 lab=vq}
 C {lab_pin.sym} 720 -270 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 720 -300 0 1 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 -340 0 0 {name=CGROUND model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-T {1.35 pF sets the common-mode loop gain} 980 -304 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 -370 0 1 {name=l72 lab=vctl}
-C {lab_pin.sym} 960 -310 0 1 {name=l73 lab=vss}

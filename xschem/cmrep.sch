@@ -42,24 +42,25 @@ C {lab_pin.sym} -240 -420 0 0 {name=l16 lab=vbnc}
 C {lab_pin.sym} -200 -420 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -320 0 0 {name=M7 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=17p ad=13.6p ps=103.4u pd=82.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {loads and control branch scaled alike} -190 -284 0 0 0.15 0.15 {}
+T {loads at a tenth of one OTA half; quarter load, diode and
+control device at the OTA densities with whole 6.7 um fingers} -190 -284 0 0 0.15 0.15 {}
 N -200 -390 -200 -370 {lab=}
 N -200 -370 -200 -350 {lab=}
 C {lab_pin.sym} -240 -320 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} -200 -320 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -200 -290 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -320 0 1 {name=M7Q l=4u w=26.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=9.112p ad=4.556p ps=54.96u pd=27.48u
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -320 0 1 {name=M7Q l=1u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.278p ad=2.278p ps=14.08u pd=14.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -140 -350 -140 -370 {lab=}
 N -140 -370 -200 -370 {lab=}
 C {lab_pin.sym} -140 -290 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -140 -320 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -440 0 0 {name=MPCTL l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -440 0 0 {name=MPCTL l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.04p ps=25.36u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -470 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} 0 -440 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} -40 -440 0 0 {name=l25 lab=vctl}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -320 0 1 {name=MNDIODE l=4u w=13.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.556p ad=2.278p ps=28.16u pd=14.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -320 0 1 {name=MNDIODE l=1u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.278p ad=2.278p ps=14.08u pd=14.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 0 -410 0 -380 {lab=}
 N 0 -380 0 -320 {lab=}

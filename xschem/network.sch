@@ -21,7 +21,7 @@ ss, 1.08 V, -40 C against 400 Ohm. C_F must be
 cleared to 0.03% before p1e falls, and the Miller
 capacitor slows that reset. Odd finger counts
 load both outputs equally.} 320 80 0 0 0.18 0.18 {}
-T {S3: 48u and 160u at L 0.5u give at most 196 Ohm
+T {S3: 24u and 128u at L 0.5u, PMOS n-well on vicm,
 against 200 Ohm over vicm 0.45 to 0.65 V at vdda
 1.08 V and 0.73 to 0.89 V at 1.32 V, at every corner
 and supply pairing. The NMOS is off near 0.86 V
@@ -246,3 +246,31 @@ C {lab_pin.sym} 370 0 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 0 0 0 {name=l40 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 330 0 0 0 {name=l41 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 510 0 0 1 {name=l42 sig_type=std_logic lab=p1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -240 0 0 {name=MD3PN l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.88p ad=2.28p ps=16.72u pd=12.57u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 400 -270 0 1 {name=ld1 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 400 -210 0 1 {name=ld2 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 360 -240 0 0 {name=ld3 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 400 -240 0 1 {name=ld4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -240 2 0 {name=MD3PP l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=13.12p ad=12.16p ps=73.65u pd=67.05u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 500 -270 0 0 {name=ld5 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 500 -210 0 0 {name=ld6 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 540 -240 0 1 {name=ld7 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} 500 -240 0 0 {name=ld8 sig_type=std_logic lab=vicm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 2 1 {name=MD3NN l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.88p ad=2.28p ps=16.72u pd=12.57u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 400 270 0 1 {name=ld9 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 400 210 0 1 {name=ld10 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 360 240 0 0 {name=ld11 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 400 240 0 1 {name=ld12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 240 0 1 {name=MD3NP l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=13.12p ad=12.16p ps=73.65u pd=67.05u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 500 270 0 0 {name=ld13 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 500 210 0 0 {name=ld14 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 540 240 0 1 {name=ld15 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} 500 240 0 0 {name=ld16 sig_type=std_logic lab=vicm}
+T {S3 dummies: half the width of each S3 device, source and drain on the
+summing node, clocked opposite to it. When p1e falls each takes up the
+channel and overlap charge that its S3 device gives the summing node,
+which otherwise lifts the common mode there by about 0.15 V at tt.} 300 -160 0 0 0.18 0.18 {}

@@ -66,10 +66,11 @@ C {lab_pin.sym} -200 -320 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -200 -290 0 1 {name=l30 lab=vss}
 N -200 -390 -200 -370 {lab=}
 N -200 -370 -200 -350 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 -320 0 0 {name=M7Q l=4u w=268u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=50.116p ad=45.56p ps=302.28u pd=274.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -320 0 0 {name=M7Q l=1u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=13.668p ad=11.39p ps=84.48u pd=70.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {quarter load 268/4 on vq, twenty fingers
-of 13.4 um as in the vcmb replica} -420 -270 0 0 0.15 0.15 {}
+T {quarter load 67/1 on vq, ten fingers of 6.7 um
+as in the vcmb replica; L 1 um keeps the vq pole
+fast, at 0.8 dB of DC gain} -420 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} -340 -320 0 0 {name=l31 lab=vq}
 C {lab_pin.sym} -300 -320 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} -300 -290 0 1 {name=l33 lab=vss}
@@ -141,7 +142,7 @@ C {lab_pin.sym} 200 -320 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 200 -290 0 0 {name=l52 lab=vss}
 N 200 -390 200 -370 {lab=}
 N 200 -370 200 -350 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 1 {name=M8Q l=4u w=268u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=50.116p ad=45.56p ps=302.28u pd=274.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 1 {name=M8Q l=1u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=13.668p ad=11.39p ps=84.48u pd=70.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 -320 0 1 {name=l53 lab=vq}
 C {lab_pin.sym} 300 -320 0 0 {name=l54 lab=vss}
