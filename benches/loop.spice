@@ -84,13 +84,10 @@ let outerrormv = 1e3*outerror
 let sumerrormv = 1e3*sumerror
 let outcmmv = 1e3*((v(outp) + v(outn))/2 - v(vocm))
 echo operating point: outputs $&outerrormv mV from vocm, summing nodes $&sumerrormv mV from vicm, output common mode $&outcmmv mV
-let headroomp = v(xota.o1p) - @n.xota.xm6.nsg13_lv_nmos[vdss] - @n.xota.xm8.nsg13_lv_nmos[vdss]
-let headroomn = v(xota.o1n) - @n.xota.xm5.nsg13_lv_nmos[vdss] - @n.xota.xm7.nsg13_lv_nmos[vdss]
-let headroom = min(headroomp, headroomn)
-* The headroom is a property of the bias, so it is printed whenever the
-* outputs are within 25 mV of vocm and the OTA is clearly not railed.
+* The common-mode offset is a property of the bias and the replica, so it is
+* printed whenever the outputs are within 25 mV of vocm and the OTA is
+* clearly not railed. The stack margins are the OTA bench's.
 if outerror <= 25e-3 and sumerror <= 25e-3
-  echo load_headroom_v = $&headroom
   echo cm_offset_mv = $&outcmmv
 end
 if outerror > 5e-3 or sumerror > 5e-3
@@ -167,8 +164,19 @@ else
   let cmphase = 180/pi*cph(tcm)
   meas ac cmcross when cmdb=0 fall=1
   meas ac cmphasecross find cmphase when cmdb=0 fall=1
+  * cph unwraps the phase from 1 kHz. Where a positive path gives the
+  * common-mode loop a pole in the right half plane (output common mode to
+  * the summing nodes through C_F, then the tail), the unwrapped phase can
+  * pass 360 degrees before crossover, so each margin is the distance from
+  * -180 degrees taken modulo 360.
   let pmdm = 180 + dmphasecross
   let pmcm = 180 + cmphasecross
+  if pmdm > 180
+    let pmdm = pmdm - 360
+  end
+  if pmcm > 180
+    let pmcm = pmcm - 360
+  end
   let dmcrossmhz = dmcross/1e6
   let cmcrossmhz = cmcross/1e6
   echo differential crossover $&dmcrossmhz MHz, common-mode crossover $&cmcrossmhz MHz
@@ -186,6 +194,9 @@ else
   meas ac repcross when repdb=0 fall=1
   meas ac repphasecross find repphase when repdb=0 fall=1
   let pmrep = 180 + repphasecross
+  if pmrep > 180
+    let pmrep = pmrep - 360
+  end
   let repcrossmhz = repcross/1e6
   echo replica loop crossover $&repcrossmhz MHz, sign $&repsign
   if repsign < 0

@@ -36,7 +36,7 @@ T {input replica at vicm} -390 -364 0 0 0.15 0.15 {}
 N -400 -470 -400 -430 {lab=}
 N -400 -430 -400 -400 {lab=}
 C {lab_pin.sym} -440 -400 0 0 {name=l16 lab=vicm}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -280 0 0 {name=MNCAS l=2u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=10.2p ad=5.1p ps=61.36u pd=30.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -280 0 0 {name=MNCAS l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.4p ps=41.36u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -400 -370 -400 -330 {lab=}
 N -400 -330 -400 -310 {lab=}

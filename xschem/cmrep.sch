@@ -6,7 +6,7 @@ S {}
 E {}
 T {Replica of one OTA half for vcmb} -900 -1000 0 0 0.4 0.4 {}
 T {A tenth of one half. The amplifier drives the control gate until the replica output sits at vocm.} -900 -960 0 0 0.2 0.2 {}
-T {The Miller capacitor makes the replica the loop's one dominant pole; the diode-loaded amplifier keeps its own pole high.} -900 -930 0 0 0.2 0.2 {}
+T {The Miller capacitor makes the replica the loop's dominant pole; the nulling resistor puts its zero near the pole at vcmb.} -900 -930 0 0 0.2 0.2 {}
 C {iopin.sym} -1100 -880 0 0 {name=p1 lab=vbp}
 C {iopin.sym} -1100 -850 0 0 {name=p2 lab=vicm}
 C {iopin.sym} -1100 -820 0 0 {name=p3 lab=vbpc}
@@ -34,7 +34,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N -200 -610 -200 -570 {lab=}
 N -200 -570 -200 -540 {lab=}
 C {lab_pin.sym} -240 -540 0 0 {name=l15 lab=vbpc}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -420 0 0 {name=M5 l=2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=13.6p ad=10.2p ps=82.72u pd=62.04u
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -420 0 0 {name=M5 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.2p ad=6.8p ps=62.04u pd=41.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -200 -510 -200 -480 {lab=}
 N -200 -480 -200 -450 {lab=}
@@ -43,24 +43,24 @@ C {lab_pin.sym} -200 -420 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -320 0 0 {name=M7 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=17p ad=13.6p ps=103.4u pd=82.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {loads at a tenth of one OTA half; quarter load, diode and
-control device at the OTA densities with whole 6.7 um fingers} -190 -284 0 0 0.15 0.15 {}
+control device at the OTA densities with whole 3.35 um fingers} -190 -284 0 0 0.15 0.15 {}
 N -200 -390 -200 -370 {lab=}
 N -200 -370 -200 -350 {lab=}
 C {lab_pin.sym} -240 -320 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} -200 -320 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -200 -290 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -320 0 1 {name=M7Q l=1u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.278p ad=2.278p ps=14.08u pd=14.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -320 0 1 {name=M7Q l=0.5u w=3.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.139p ad=1.139p ps=7.38u pd=7.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -140 -350 -140 -370 {lab=}
 N -140 -370 -200 -370 {lab=}
 C {lab_pin.sym} -140 -290 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} -140 -320 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -440 0 0 {name=MPCTL l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.04p ps=25.36u pd=12.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -440 0 0 {name=MPCTL l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.02p ps=13.36u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -470 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} 0 -440 0 1 {name=l24 lab=vdda}
 C {lab_pin.sym} -40 -440 0 0 {name=l25 lab=vctl}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -320 0 1 {name=MNDIODE l=1u w=6.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.278p ad=2.278p ps=14.08u pd=14.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -320 0 1 {name=MNDIODE l=0.5u w=3.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.139p ad=1.139p ps=7.38u pd=7.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 0 -410 0 -380 {lab=}
 N 0 -380 0 -320 {lab=}
@@ -80,8 +80,9 @@ C {sg13g2_pr/cap_cmim.sym} -360 -420 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6
 N -360 -480 -360 -450 {lab=}
 N -360 -390 -360 -380 {lab=}
 N -360 -380 -520 -380 {lab=}
-C {sg13g2_pr/rppd.sym} -520 -410 0 0 {name=RZ w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Miller 3.75 pF with 6.8 kOhm nulling: crossover near 2 MHz} -500 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -520 -410 0 0 {name=RZ w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 3.75 pF with about 20 kOhm nulling: its zero cancels
+the pole of the mirror-loaded amplifier at vcmb} -500 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -320 0 1 {name=M9 l=1.2u w=7.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.584p ad=2.584p ps=15.88u pd=15.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -560 -480 -560 -320 {lab=}
@@ -103,7 +104,8 @@ N 560 0 560 -160 {lab=}
 N 560 -160 540 -160 {lab=}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -160 0 0 {name=MAA l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {amplifier 8/1, gain near 1} 310 -124 0 0 0.15 0.15 {}
+T {amplifier 8/1 with a mirror load: its gain keeps
+the replica output within 2 mV of vocm} 310 -124 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -160 0 1 {name=MAB l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -160 0 0 {name=l36 lab=vocm}
@@ -121,7 +123,7 @@ C {lab_pin.sym} 400 -10 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 400 -40 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -280 0 0 {name=MAD l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {diode 6/1 at the density of the control device} 310 -244 0 0 0.15 0.15 {}
+T {mirror 6/1 from the diode on the replica side} 310 -244 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -280 0 1 {name=MAE l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 300 -310 0 1 {name=l42 lab=vdda}
@@ -130,10 +132,11 @@ C {lab_pin.sym} 500 -310 0 0 {name=l44 lab=vdda}
 C {lab_pin.sym} 500 -280 0 0 {name=l45 lab=vdda}
 N 300 -250 300 -220 {lab=}
 N 300 -220 300 -190 {lab=}
-N 300 -220 260 -220 {lab=}
-N 260 -220 260 -280 {lab=}
 N 500 -250 500 -220 {lab=}
 N 500 -220 500 -190 {lab=}
 N 500 -220 540 -220 {lab=}
 N 540 -220 540 -280 {lab=}
 C {lab_pin.sym} 300 -220 0 1 {name=l46 lab=vcmb}
+N 260 -280 260 -340 {lab=}
+N 260 -340 540 -340 {lab=}
+N 540 -340 540 -280 {lab=}

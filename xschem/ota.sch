@@ -50,9 +50,10 @@ bulk on source} -190 -504 0 0 0.15 0.15 {}
 C {lab_pin.sym} -240 -540 0 0 {name=l25 lab=vbpc}
 N -200 -610 -200 -570 {lab=}
 N -200 -570 -200 -540 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -420 0 0 {name=M5 l=2u w=600u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X as=105.4p ad=102p ps=641.08u pd=620.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -420 0 0 {name=M5 l=1u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X as=71.4p ad=68p ps=434.28u pd=413.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {NMOS cascode: 600/2, L 2 um for gm*ro at 125 C} -190 -384 0 0 0.15 0.15 {}
+T {NMOS cascode: 400/1; at L 2 um its gate capacitance on n1
+put a pole near 60 MHz into the common-mode loop} -190 -384 0 0 0.15 0.15 {}
 C {lab_pin.sym} -240 -420 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} -200 -420 0 1 {name=l27 lab=vss}
 N -200 -510 -200 -480 {lab=}
@@ -66,11 +67,11 @@ C {lab_pin.sym} -200 -320 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -200 -290 0 1 {name=l30 lab=vss}
 N -200 -390 -200 -370 {lab=}
 N -200 -370 -200 -350 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 -320 0 0 {name=M7Q l=1u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=13.668p ad=11.39p ps=84.48u pd=70.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -320 0 0 {name=M7Q l=0.5u w=33.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=6.834p ad=5.695p ps=44.28u pd=36.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {quarter load 67/1 on vq, ten fingers of 6.7 um
-as in the vcmb replica; L 1 um keeps the vq pole
-fast, at 0.8 dB of DC gain} -420 -270 0 0 0.15 0.15 {}
+T {quarter load 33.5/0.5 on vq, ten fingers of 3.35 um
+as in the vcmb replica; L 0.5 um keeps the vq pole
+above the common-mode crossover} -420 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} -340 -320 0 0 {name=l31 lab=vq}
 C {lab_pin.sym} -300 -320 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} -300 -290 0 1 {name=l33 lab=vss}
@@ -129,7 +130,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 240 -540 0 1 {name=l47 lab=vbpc}
 N 200 -610 200 -570 {lab=}
 N 200 -570 200 -540 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -420 0 1 {name=M6 l=2u w=600u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X as=105.4p ad=102p ps=641.08u pd=620.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -420 0 1 {name=M6 l=1u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X as=71.4p ad=68p ps=434.28u pd=413.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 240 -420 0 1 {name=l48 lab=vbnc}
 C {lab_pin.sym} 200 -420 0 0 {name=l49 lab=vss}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 200 -320 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 200 -290 0 0 {name=l52 lab=vss}
 N 200 -390 200 -370 {lab=}
 N 200 -370 200 -350 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 1 {name=M8Q l=1u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=13.668p ad=11.39p ps=84.48u pd=70.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -320 0 1 {name=M8Q l=0.5u w=33.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=6.834p ad=5.695p ps=44.28u pd=36.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 -320 0 1 {name=l53 lab=vq}
 C {lab_pin.sym} 300 -320 0 0 {name=l54 lab=vss}
@@ -185,11 +186,11 @@ C {lab_wire.sym} 200 -570 0 0 {name=l64 lab=c1p}
 C {lab_wire.sym} 200 -480 0 0 {name=l65 lab=o1p}
 C {lab_wire.sym} 200 -370 0 0 {name=l66 lab=n1p}
 C {lab_wire.sym} 490 -380 0 0 {name=l67 lab=zp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -420 0 0 {name=MSN l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -420 0 0 {name=MSN l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=10.2p ad=8.5p ps=64.08u pd=53.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 -420 0 0 {name=l68 lab=p1}
 C {lab_pin.sym} -40 -420 0 1 {name=l69 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MSP l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=15.3p ad=13.6p ps=96.12u pd=85.44u
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MSP l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X as=18.7p ad=17p ps=117.48u pd=106.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 40 -420 0 0 {name=l70 lab=p1b}
 C {lab_pin.sym} 80 -420 0 1 {name=l71 lab=vdda}
@@ -219,3 +220,6 @@ C {lab_pin.sym} -80 180 0 0 {name=l81 lab=p2}
 C {lab_pin.sym} -80 200 0 0 {name=l82 lab=p2b}
 C {lab_pin.sym} -80 220 0 0 {name=l83 lab=vdda}
 C {lab_pin.sym} -80 240 0 0 {name=l84 lab=vss}
+T {first-stage short 50u and 100u at L 0.5u:
+under 400 Ohm over 0.40 to 0.70 V at ss, -40 C
+with vddd 1.08 V and vdda 1.32 V} -120 -560 0 0 0.15 0.15 {}
