@@ -5,6 +5,7 @@ shelgain common-mode drift bench
 .param code=16
 .param period=50n
 .param edge=0.2n
+.param duty=0.5
 .param frequency=200k
 .param amplitude=0.25
 

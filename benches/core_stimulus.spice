@@ -12,7 +12,8 @@ Rsourcen sourcen inn 200
 
 * Clock and run through 100 Ohm
 * run rises 2 ns into the first phase 1, as seq raises it just after a rising clk edge.
-Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {period/2-edge} {period})
+* The including deck sets duty, the high share of the clock (phase 1).
+Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {duty*period-edge} {period})
 Rclk clksource clk 100
 Vrun runsource 0 PWL(0 0 2n 0 {2n+edge} {vddd})
 Rrun runsource run 100

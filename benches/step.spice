@@ -4,6 +4,7 @@ shelgain step bench
 
 .param period=50n
 .param edge=0.2n
+.param duty=0.5
 .param step=0.25
 .param code=16
 
@@ -14,7 +15,7 @@ Vstepp sourcep cm PWL(0 {-step/2} {8*period+2n} {-step/2} {8*period+2n+edge} {st
 Vstepn sourcen cm PWL(0 {step/2} {8*period+2n} {step/2} {8*period+2n+edge} {-step/2})
 
 .control
-save v(outp) v(outn) v(p1e) v(vddd)
+save v(outp) v(outn) v(p1e) v(vddd) v(sump) v(sumn)
 
 * Run at 20 MS/s
 tran 0.5n 500n
@@ -27,11 +28,24 @@ let after = afterp - aftern
 meas tran vdddnow find v(vddd) at=1e-9
 let half = vdddnow/2
 meas tran resetedge when v(p1e)=$&half fall=1 from=451e-9
-meas tran residualp find v(outp) at=$&resetedge
-meas tran residualn find v(outn) at=$&resetedge
+* Read the reset 0.5 ns before p1e crosses mid-supply, before its edge
+* starts. The edge itself kicks the outputs by about 0.3 mV with the sign of
+* the input now sampled, not of the output being cleared: that is sampling
+* charge, which the trim and sine benches see, not memory of the last output.
+let resetread = resetedge - 0.5e-9
+meas tran residualp find v(outp) at=$&resetread
+meas tran residualn find v(outn) at=$&resetread
 let residual = residualp - residualn
 let resetpct = 100*abs(residual)/abs(after)
 set fast = "$&after"
+* Common mode of the summing nodes at the end of phase 2 against its level
+* at the end of phase 1 (vicm through S3), for the OTA bench's stack margins
+meas tran sump1 find v(sump) at=424e-9
+meas tran sumn1 find v(sumn) at=424e-9
+meas tran sump2 find v(sump) at=449e-9
+meas tran sumn2 find v(sumn) at=449e-9
+let sumshift = 1e3*((sump2 + sumn2)/2 - (sump1 + sumn1)/2)
+set sumshift = "$&sumshift"
 set resetpct = "$&resetpct"
 
 * Run at 25 MS/s
@@ -61,6 +75,7 @@ echo output step $&stepsize V
 echo settling_error_pct = $&settling
 echo settling_error_25msps_pct = $&settling25
 echo reset_residual_pct = $resetpct
+echo sum_shift_mv = $sumshift
 .endc
 
 .end

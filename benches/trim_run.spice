@@ -2,6 +2,7 @@
 
 .param period=50n
 .param edge=0.2n
+.param duty=0.5
 .param code=0
 
 * Differential input, set by the bench between input points

@@ -80,9 +80,6 @@ N -300 -370 -200 -370 {lab=}
 N -200 -480 -380 -480 {lab=}
 N -380 -480 -460 -480 {lab=}
 N -460 -480 -560 -480 {lab=}
-C {sg13g2_pr/cap_cpara.sym} -380 -420 0 0 {name=CWO1N model=cparasitic C=15f spiceprefix=X}
-N -380 -480 -380 -450 {lab=}
-C {lab_pin.sym} -380 -390 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -460 -420 0 0 {name=CCN model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -400 -420 0 0 {name=CCN2 model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X}
 N -460 -450 -400 -450 {lab=}
@@ -93,9 +90,6 @@ N -460 -480 -460 -450 {lab=}
 N -460 -390 -460 -380 {lab=}
 N -460 -380 -490 -380 {lab=}
 N -490 -380 -520 -380 {lab=}
-C {sg13g2_pr/cap_cpara.sym} -490 -330 0 0 {name=CWZN model=cparasitic C=100f spiceprefix=X}
-N -490 -380 -490 -360 {lab=}
-C {lab_pin.sym} -490 -300 0 1 {name=l35 lab=vss}
 C {sg13g2_pr/rppd.sym} -520 -410 0 0 {name=RZN w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {nulling 1 kOhm, zero in the left half-plane} -640 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -320 0 1 {name=M9 l=1.2u w=76u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=15.504p ad=12.92p ps=95.28u pd=79.4u
@@ -153,9 +147,6 @@ N 300 -370 200 -370 {lab=}
 N 200 -480 380 -480 {lab=}
 N 380 -480 460 -480 {lab=}
 N 460 -480 560 -480 {lab=}
-C {sg13g2_pr/cap_cpara.sym} 380 -420 0 0 {name=CWO1P model=cparasitic C=15f spiceprefix=X}
-N 380 -480 380 -450 {lab=}
-C {lab_pin.sym} 380 -390 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 460 -420 0 0 {name=CCP model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=CCP2 model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X}
 N 460 -450 400 -450 {lab=}
@@ -164,9 +155,6 @@ N 460 -480 460 -450 {lab=}
 N 460 -390 460 -380 {lab=}
 N 460 -380 490 -380 {lab=}
 N 490 -380 520 -380 {lab=}
-C {sg13g2_pr/cap_cpara.sym} 490 -330 0 0 {name=CWZP model=cparasitic C=100f spiceprefix=X}
-N 490 -380 490 -360 {lab=}
-C {lab_pin.sym} 490 -300 0 0 {name=l57 lab=vss}
 C {sg13g2_pr/rppd.sym} 520 -410 0 0 {name=RZP w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -320 0 0 {name=M10 l=1.2u w=76u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=15.504p ad=12.92p ps=95.28u pd=79.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
