@@ -80,3 +80,15 @@ Budgets
 -------
 
 GBW (at least 200 MHz at the slow corners), the 0.1% settling loss at the slow corners, 55 degrees of phase margin, the noise budget for 58 dB of dynamic range at 125 C, and 2.0 mW at typical are kept. The replica branches add about 60 uA at typical and the vcmb replica about 100 uA, which the 4 mW limit allows.
+
+Summing-node common mode in phase 2
+-----------------------------------
+
+The switched stage showed a path that the frozen benches hide. In phase 2 the summing nodes float and the sampling plates are shorted to each other, so capacitance alone holds their common mode. A rise of the output common mode reaches them through C_F with a factor of about 0.5, lifts the tail node and, with the tail near its saturation voltage, lowers the tail current, which raises the outputs further. This positive path competes with the cmfb inside every phase 2. With S3's charge lifting the summing nodes by about 0.15 V at tt, a 13 pF vq node and 1.35 pF on the control node, the outputs railed at tt and at ff, -40 C, 1.32 V (``doc/notes/ota-phase2-common-mode.md``). The plan changes as follows.
+
+- S3 gets a dummy of half its width for each of its devices on each summing node (source and drain on the node, gate on the opposite phase line, the PMOS dummy's n-well on vicm like S3's). It takes up the channel and overlap charge that S3 releases there.
+- The quarter loads and their diode are drawn at L 0.5 um and the control PMOS at 30/0.5 um, so the pole at vq lies above the common-mode crossover. The NMOS cascodes become 400/1 um, since at 600/2 um their gate capacitance on the load node put a pole near 60 MHz into the common-mode loop. The DC gain floor of 75 dB is held at ss, 1.08 V, 125 C with 0.6 dB to spare.
+- The capacitor from the control node to ground goes, which raises the sense gain in phase 1 from about 0.19 to 0.5 and holds the output common mode in phase 1 near its phase-2 level.
+- The vcmb replica keeps the OTA's current densities in whole fingers, and its amplifier gets a current-mirror load, because the diode-loaded amplifier (gain near 1) left the replica output up to 30 mV from vocm when the needed vcmb moved away from the diode's own level. Its Miller nulling resistor rises to about 20 kOhm so that the zero meets the pole at vcmb.
+- The loop bench takes each margin as the distance from -180 degrees modulo 360, because the positive path gives the broken common-mode loop a pole in the right half plane and the unwrapped phase passes 360 degrees before crossover.
+- The step bench prints the summing nodes' common mode at the end of phase 2 against its phase-1 level (sum_shift_mv), at every corner and at both supply crossings, and the OTA bench ties its summing nodes at the largest shift measured.

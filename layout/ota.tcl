@@ -6,11 +6,11 @@ array set size {
     input   {pmos 10 0.35 10 2}
     dummy   {pmos 10 0.35 2 1}
     pcas    {pmos 10 0.5 40 1}
-    shortn  {nmos 5 0.5 8 1}
-    shortp  {pmos 5 0.5 16 1}
-    ncas    {nmos 10 2 30 2}
+    shortn  {nmos 5 0.5 10 1}
+    shortp  {pmos 5 0.5 20 1}
+    ncas    {nmos 10 1 40 1}
     load    {nmos 10 4 20 4}
-    quarter {nmos 13.4 4 20 1}
+    quarter {nmos 3.35 0.5 10 1}
     source  {pmos 16 1 50 2}
     second  {nmos 7.6 1.2 10 1}
 }
