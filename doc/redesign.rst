@@ -61,7 +61,7 @@ vicm and vbpc are decoupled by cap_cmim to vss, because S3 moves charge into vic
 Common-mode feedback and vcmb
 -----------------------------
 
-The switched-capacitor cmfb stays: sense capacitors from each output to the control node, refresh capacitors of at least a quarter of the sense charged between vocm and vcmb in phase 1, and the control NMOS drawing current from the diode that biases the quarter loads (one inversion). vcmb becomes the output of a closed loop. A replica of one OTA half, scaled to a tenth of the current, holds a tail, one input device at vicm, both cascodes, the three-quarter and quarter loads with their own diode and control device, and a second stage without a Miller capacitor. A small amplifier compares the replica's output with vocm and drives the gate of the replica's control device, which is vcmb. The loop has one dominant pole, a cap_cmim at vcmb, and its other poles sit at least three times above its crossover, so its margin is at least 55 degrees at every corner. The control device is sized to stay saturated at every corner. The systematic offset of the first cut (the quarter load as a small difference of large mirrored currents) is then cancelled in the replica, and the output common mode lands within 5 mV of vocm at every corner.
+The switched-capacitor cmfb stays: sense capacitors from each output to the control node, refresh capacitors of at least a quarter of the sense charged between vocm and vcmb in phase 1, and one inversion between the control node and the quarter loads. The control device is a PMOS from vdda whose gate is the control node (about vdda - 0.45 V) and whose drain current feeds the diode that biases the quarter loads, so a rise of the output common mode lowers the quarter-load current. vcmb becomes the output of a closed loop. A replica of one OTA half, scaled to a tenth of the current, holds a tail, one input device at vicm, both cascodes, the three-quarter and quarter loads with their own diode and control device, and a second stage. A small amplifier with a current-mirror load compares the replica's output with vocm and drives the gate of the replica's control device, which is vcmb. The replica keeps a Miller capacitor, which gives the loop its dominant pole, and its nulling resistor puts a zero near the pole of the amplifier's output at vcmb, so the margin is at least 55 degrees at every corner. The control device is sized to stay saturated at every corner. The systematic offset of the first cut (the quarter load as a small difference of large mirrored currents) is then cancelled in the replica, and the output common mode lands within 5 mV of vocm at every corner.
 
 Switches at vicm
 ----------------
