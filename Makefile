@@ -36,11 +36,12 @@ $(SEQ): build/seq/seq.v scripts/verilog_to_spice.tcl
 # Draw the OTA in Magic, a flat GDS and .mag under build/layout
 layout: build/layout/ota.gds
 
-build/layout/ota.gds: layout/ota.tcl layout/draw.tcl
+build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	klayout -b -r layout/extblock.py || { rm -f $@; exit 1; }
 
 # Layout picture for the datasheet
 picture: doc/ota_layout.png

@@ -25,32 +25,35 @@ proc piece {net x1 y1 x2 y2} {
     rect m3 $x1 $y1 $x2 $y2
 }
 
-# Place a transistor unit with its ring, at the corner of its box that anchor names (sw, nw, se, ne)
-proc mos {name type w l nf x y {anchor sw}} {
+# Place a generated device at the corner of its box that anchor names (sw, nw, se, ne)
+proc place {name device x y anchor args} {
     # Place far off first, since Magic drops a copy that lands on another one on its way
     box [snap [expr {$x + 2000}]]um [snap $y]um [snap [expr {$x + 2000}]]um [snap $y]um
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 conn_gates 1 \
-        viagate 100 viasrc 70 viadrn 70
+    magic::gencell sg13g2::$device $name {*}$args
     lassign [instance list abutment $name] x1 y1 x2 y2
     select cell $name
     if {[string match n* $anchor]} {move s [snap [expr {$y2 - $y1}]]um}
     move w [snap [expr {[string match *e $anchor] ? 2000 + $x2 - $x1 : 2000}]]um
     select clear
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    set ::dev($name) [list $x1 $y1 $x2 $y2]
+    set ::dev($name) [instance list abutment $name]
+}
 
-    # Find the stripes from the first two labels; the first lookup after a placement can miss
-    catch {goto $name/G}
-    goto $name/D0
-    lassign [box values] x0 sy
-    goto $name/S1
-    set pitch [expr {[lindex [box values] 0] - $x0}]
+# Place a transistor unit with its ring
+proc mos {name type w l nf x y {anchor sw}} {
+    place $name sg13_lv_$type $x $y $anchor w $w l $l nf $nf guard 1 conn_gates 1 \
+        viagate 100 viasrc 70 viadrn 70
+
+    # Work the stripes out from the box, since a one-finger unit has no stripe labels. They lie at a
+    # pitch of l + 0.38 um about the centre, and the upper gate strip 0.22 um above the fingers.
+    lassign $::dev($name) x1 y1 x2 y2
+    set pitch [expr {$l + 0.38}]
+    set x0 [expr {($x1 + $x2 - $nf * $pitch) / 2}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend stripes [list [expr {$i % 2 ? "S" : "D"}]$i [expr {$x0 + $i * $pitch}]]
     }
-    goto $name/G
-    set ::gate($name) [lindex [box values] 1]
+    set sy [expr {($y1 + $y2) / 2}]
+    set ::gate($name) [expr {$sy + $w / 2.0 + 0.22}]
     set ::stripes($name) $stripes
     set ::middle($name) $sy
     set ::reach($name) [expr {0.35 * $w - 0.06}]
@@ -122,15 +125,15 @@ proc ring {name side y net} {
     piece $net $v1 [expr {$y - 0.3}] $v2 [expr {$y + 0.3}]
 }
 
-# Run a vertical Metal4 lane at x, joining every piece of the net that it crosses
-proc lane {net x {width 1.0}} {
+# Run a vertical Metal4 lane at x, joining every piece of the net that it crosses between bottom and top
+proc lane {net x {width 1.0} {bottom -1e9} {top 1e9}} {
     set x1 [expr {$x - $width / 2}]
     set x2 [expr {$x + $width / 2}]
     set low {}
     set high {}
     foreach piece $::pieces {
         lassign $piece name a1 b1 a2 b2
-        if {$name ne $net || $a1 > $x1 || $a2 < $x2} continue
+        if {$name ne $net || $a1 > $x1 || $a2 < $x2 || $b1 < $bottom || $b2 > $top} continue
         rect via3 $x1 $b1 $x2 $b2
         if {$low eq "" || $b1 < $low} {set low $b1}
         if {$high eq "" || $b2 > $high} {set high $b2}
@@ -163,3 +166,54 @@ proc lift {name net {left {}} {right {}}} {
     if {$right eq ""} {set right [expr {$last + 0.1}]}
     piece $net $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }
+
+# Strap the stripe of a one-finger unit to a Metal3 pad at its middle
+proc tap {name index net} {
+    set x [lindex $::stripes($name) $index 1]
+    set y $::middle($name)
+    set half [expr {min(0.3, $::width($name) / 2.0 - 0.2)}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - $half - 0.05}] [expr {$x + 0.15}] [expr {$y + $half + 0.05}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+    piece $net [expr {$x - 0.2}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+}
+
+# Carry the gate of a one-finger unit on Metal2 from its upper (n) or lower (s) strip to a Metal3 row at y
+proc jog {name side y} {
+    set x [expr {([edge $name w] + [edge $name e]) / 2}]
+    set strip [expr {$side eq "n" ? $::gate($name) : 2 * $::middle($name) - $::gate($name)}]
+    rect m2 [expr {$x - 0.15}] $strip [expr {$x + 0.15}] $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Stack vias from a Metal3 piece up to Metal5, and on to TopMetal1 when top is set
+proc stack {net x y {top 0}} {
+    set x1 [expr {$x - 0.5}]
+    set y1 [expr {$y - 0.5}]
+    set x2 [expr {$x + 0.5}]
+    set y2 [expr {$y + 0.5}]
+    foreach other $::lanes {
+        lassign $other name a1 b1 a2 b2
+        if {$name ne $net && $x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $y1 < $b2 + 0.3 && $b1 < $y2 + 0.3} {
+            error "via stack of $net meets the lane of $name at [snap $x]"
+        }
+    }
+    lappend ::lanes [list $net $x1 $y1 $x2 $y2]
+    piece $net $x1 $y1 $x2 $y2
+    rect via3 $x1 $y1 $x2 $y2
+    rect via4 $x1 $y1 $x2 $y2
+    if {$top} {
+        rect via5 $x1 $y1 $x2 $y2
+        rect m6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    }
+}
+
+# Run a Metal3 row of a net at height y, over the given x positions
+proc row {net y args} {
+    set x1 [expr {[tcl::mathfunc::min {*}$args] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$args] + 0.3}]
+    piece $net $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+# Position of one stripe of a unit
+proc stripe {name index} {lindex $::stripes($name) $index 1}

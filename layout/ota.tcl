@@ -13,6 +13,18 @@ array set size {
     quarter {nmos 3.35 0.5 10 1}
     source  {pmos 16 1 50 2}
     second  {nmos 7.6 1.2 10 1}
+    switchn {nmos 1 0.5 1 8}
+    switchp {pmos 3 0.5 1 8}
+    control {pmos 3 0.5 10 1}
+    diode   {nmos 3.35 0.5 5 1}
+}
+
+# Passive devices: sides of the MIM capacitors, width and length of the nulling resistors
+array set passive {
+    miller    23.3
+    reference 12.6
+    sense     11.5
+    resistor  {2 8}
 }
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -189,6 +201,154 @@ lane vbnc -2.5
 lane vbn 0
 lane vq 2.5
 
+# Miller capacitors and nulling resistors below the second stage
+lassign $passive(resistor) w l
+foreach s {n p} sign {-1 1} k {0 1} far {w e} near {e w} {
+    set top [expr {[edge second$k s] - 2}]
+    place rz$s rppd [edge second$k $far] $top n$far w $w l $l bar 0
+    set middle(rz$s) [expr {([edge rz$s n] + [edge rz$s s]) / 2}]
+    ring rz$s $far $middle(rz$s) vss
+
+    # Run the supply lane beside the second stage again, so that it picks up the resistor's ring
+    lane vss [expr {[edge second$k $far] + $sign * 0.6}] 0.5
+
+    # The end pads lie 0.24 um beyond the resistor body
+    set x [centre rz$s]
+    set upper [expr {$middle(rz$s) + $l / 2.0 + 0.24}]
+    set lower [expr {$middle(rz$s) - $l / 2.0 - 0.24}]
+    foreach y [list $upper $lower] {
+        rect via2 [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x + 0.8}] [expr {$y + 0.1}]
+    }
+    piece out$s [expr {$x + $sign * 0.93}] [expr {$upper - 0.2}] [expr {$sign * 114.5}] [expr {$upper + 0.2}]
+    lane out$s [expr {$sign * 115}]
+    set tab [expr {[edge rz$s $far] + $sign * 2.2}]
+    piece z$s [expr {$x - $sign * 0.93}] [expr {$lower - 0.2}] $tab [expr {$lower + 0.2}]
+    stack z$s $tab $lower
+
+    # Two capacitors side by side, bottom plates joined on Metal5 and top plates on TopMetal1
+    set square $passive(miller)
+    place cc$s cap_cmim [expr {$tab + $sign * 1}] $top n$near w $square l $square
+    place cc${s}2 cap_cmim [expr {[edge cc$s $far] + $sign * 1}] $top n$near w $square l $square
+    set from [expr {[edge cc$s $far] - $sign * 2}]
+    set to [expr {[edge cc${s}2 $near] + $sign * 2}]
+    rect m5 [expr {[edge cc$s $near] + $sign * 1}] [expr {$lower - 0.5}] $tab [expr {$lower + 0.5}]
+    rect m5 $from [expr {$top - 3}] $to [expr {$top - 1}]
+    set x [expr {$sign * ($outer - 1.5)}]
+    set y [expr {[edge cc$s s] + 3}]
+    rect m6 $from [expr {$y - 1}] $to [expr {$y + 1}]
+    rect m6 [expr {[edge cc$s $near] + $sign * 2}] [expr {$y - 1}] $x [expr {$y + 1}]
+    stack o1$s $x $y 1
+    lane o1$s $x
+}
+
+# Feedback switches below the core, a transmission gate in each column with its NMOS above its PMOS
+set base [expr {[edge quarter00 s] - 3}]
+foreach {net offset} {p2 2 p1 1 p1b -10 p2b -11 ap -12.4 bp -13.8 vctl -15.2 vcmb -16.6 vocm -18} {
+    set level($net) [expr {$base + $offset}]
+}
+set column 0
+set taps {}
+foreach {name plate source phase} {
+    ap2 ap sensep 2  ap1 ap vocm 1  bp1 bp vcmb 1  bp2 bp vctl 2
+    bn2 bn vctl 2  bn1 bn vcmb 1  an1 an vocm 1  an2 an sensen 2
+} {
+    if {$column < 4} {
+        set x [expr {-5 - 1.9 * (3 - $column)}]
+        lassign {ne 0} anchor in
+    } else {
+        set x [expr {5 + 1.9 * ($column - 4)}]
+        lassign {nw 1} anchor in
+    }
+    lassign $size(switchn) type w l nf
+    mos sn$name $type $w $l $nf $x $base $anchor
+    lassign $size(switchp) type w l nf
+    mos sp$name $type $w $l $nf $x [expr {$base - 4.7}] $anchor
+    foreach unit [list sn$name sp$name] {
+        tap $unit $in $plate
+        tap $unit [expr {1 - $in}] $source
+    }
+    lappend taps [stripe sn$name $in] $plate [stripe sn$name [expr {1 - $in}]] $source
+    jog sn$name n $level(p$phase)
+    jog sp$name s $level(p${phase}b)
+    incr column
+}
+foreach net {p1 p2 p1b p2b} {
+    row $net $level($net) [edge snap2 w] [edge snan2 e]
+}
+
+# Switch rings joined across the middle, and out to the supply lanes
+ring snbp2 e $middle(snbp2) vss
+ring snbn2 w $middle(snbn2) vss
+piece vss [expr {[edge snbp2 e] + 0.3}] [expr {$middle(snbp2) - 0.3}] [expr {[edge snbn2 w] - 0.3}] [expr {$middle(snbp2) + 0.3}]
+set y $middle(spap2)
+foreach {name end} {spap2 w spbp2 e spbn2 w span2 e} {
+    ring $name $end $y vdda
+}
+piece vdda [expr {[edge spbp2 e] + 0.3}] [expr {$y - 0.3}] [expr {[edge spbn2 w] - 0.3}] [expr {$y + 0.3}]
+piece vdda -45 [expr {$y - 0.3}] [expr {[edge spap2 w] - 0.3}] [expr {$y + 0.3}]
+piece vdda [expr {[edge span2 e] + 0.3}] [expr {$y - 0.3}] 45 [expr {$y + 0.3}]
+
+# Control device and diode in the middle
+set top [expr {$base - 19.5}]
+lassign $size(diode) type w l nf
+mos diode $type $w $l $nf -0.6 $top ne
+lassign $size(control) type w l nf
+mos control $type $w $l $nf 3.9 $top nw
+bar diode D n vq {} 3.1
+bar diode S s vss {} 0.6
+ring diode e [expr {$middle(diode) - 0.6}] vss
+gate diode 2.5 vq
+bar control D n vq 2 {}
+bar control S s vdda {} [expr {[edge control e] + 0.9}]
+ring control e [expr {$middle(control) - 0.6}] vdda
+gate control [stripe snbn2 0] vctl
+
+# Reference and sense capacitors, their plates taken up to the rows
+set strap [expr {$top - 16}]
+foreach s {p n} sign {-1 1} anchor {ne nw} {
+    set square $passive(reference)
+    place cref$s cap_cmim [expr {$sign * 14.5}] $top $anchor w $square l $square
+    set square $passive(sense)
+    place csense$s cap_cmim [expr {$sign * 29.5}] $top $anchor w $square l $square
+    set x [expr {$sign * 16}]
+    rect m5 [expr {$x - 0.5}] [expr {[edge cref$s n] - 1}] [expr {$x + 0.5}] $level(ap)
+    stack a$s $x $level(ap)
+    set x [expr {$sign * 20}]
+    rect m6 [expr {$x - 1}] [expr {[edge cref$s n] - 1.8}] [expr {$x + 1}] $level(bp)
+    stack b$s $x $level(bp) 1
+    set x [expr {$sign * 31}]
+    rect m5 [expr {$x - 0.5}] [expr {[edge csense$s n] - 1}] [expr {$x + 0.5}] $level(vctl)
+    stack sense$s $x $level(vctl)
+    set x [centre csense$s]
+    rect m6 [expr {$x - 1}] $strap [expr {$x + 1}] [expr {[edge csense$s s] + 1.8}]
+}
+
+# Sense capacitor tops joined on TopMetal1 below the feedback
+rect m6 [expr {[centre csensep] - 1}] [expr {$strap - 1}] [expr {[centre csensen] + 1}] [expr {$strap + 1}]
+stack vctl [stripe snbn2 0] $strap 1
+
+# Rows under the switches
+row ap $level(ap) -16 [stripe snap2 0] [stripe snap1 0]
+row an $level(ap) 16 [stripe snan2 1] [stripe snan1 1]
+row bp $level(bp) -20 [stripe snbp1 0] [stripe snbp2 0]
+row bn $level(bp) 20 [stripe snbn1 1] [stripe snbn2 1]
+row sensep $level(vctl) -31 [stripe snap2 1]
+row sensen $level(vctl) 31 [stripe snan2 0]
+row vctl $level(vctl) [stripe snbp2 1] [stripe snbn2 0]
+row vcmb $level(vcmb) [stripe snbp1 1] [stripe snbn1 0]
+row vocm $level(vocm) [stripe snap1 1] [stripe snan1 0]
+
+# Feedback lanes, and the lanes that come down from the core
+foreach {x net} $taps {
+    lane $net $x 0.4
+}
+lane vdda [expr {[edge control e] + 0.6}] 0.5 -1e9 [edge quarter00 s]
+lane vdda -44.75 0.5
+lane vdda 44.75 0.5
+lane vss 0
+lane vq 2.5
+lane p1 -4 0.6
+lane p1b 4 0.6
 
 # Flatten the top cell and label its ports there
 flatten -nolabels otaflat
@@ -208,6 +368,13 @@ pin vbnc m3 -2.5 $gate(ncas00)
 pin vbn m3 0 $gate(load00)
 pin vdda m3 [lindex $stripes(tail0) 0 1] [upper tail0]
 pin vss m3 [lindex $stripes(load00) 0 1] [lower load00]
+pin p2 m3 -3 $level(p2)
+pin p2b m3 -3 $level(p2b)
+pin vctl m3 -3 $level(vctl)
+pin vcmb m3 -3 $level(vcmb)
+pin vocm m3 -3 $level(vocm)
+pin sensep m3 -25 $level(vctl)
+pin sensen m3 25 $level(vctl)
 
 # Write the flat cell and its GDS
 file mkdir build/layout
