@@ -2,6 +2,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ota bias clkgen network trim
@@ -49,9 +50,11 @@ picture: doc/ota_layout.png
 doc/ota_layout.png: build/layout/ota.gds layout/picture.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
-test: netlists
+test: netlists layout
 	@start=$$(date +%s); \
 	for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done; \
+	echo "== tests/test_rules.py"; $(PYTHON_EXE) tests/test_rules.py || exit 1; \
+	echo "== layout/rules.py on the drawn OTA"; $(PYTHON_EXE) layout/rules.py build/layout/ota.gds || exit 1; \
 	echo "== tests took $$(( $$(date +%s) - start )) s"
 
 signoff: netlists layout
