@@ -53,8 +53,9 @@ echo ready at $&readyus us
 echo cm_error_at_ready_mv = $&cmerror
 
 * Tail current at the end, against its design value
+* The tail is 40 units of the 10 uA vbp diode, 400 uA.
 meas tran tail avg @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids] from=3.1u to=3.2u
-let biaspct = 100*abs(tail)/420e-6
+let biaspct = 100*abs(tail)/400e-6
 echo bias_pct = $&biaspct
 .endc
 

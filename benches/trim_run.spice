@@ -10,4 +10,4 @@ Vsourcep sourcep cm dc 0
 Vsourcen sourcen cm dc 0
 
 .save v(outp) v(outn) v(inp) v(inn)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
