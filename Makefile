@@ -12,7 +12,7 @@ TESTS := $(sort $(wildcard tests/test_*.tcl))
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture test signoff check demo switches crossings clean
+.PHONY: all netlists layout extracted picture test signoff check demo switches crossings clean
 
 all: netlists
 
@@ -44,6 +44,13 @@ build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	klayout -b -r layout/extblock.py || { rm -f $@; exit 1; }
 
+# Extract the drawn OTA and merge its fingers for the stage benches
+extracted: build/extracted/ota_merged.spice
+
+build/extracted/ota_merged.spice: build/layout/ota.gds build/netlist/ota.spice scripts/merge_fingers.tcl
+	signoff extract signoff/ota.toml ota
+	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
+
 # Layout picture for the datasheet
 picture: doc/ota_layout.png
 
@@ -57,7 +64,7 @@ test: netlists layout
 	echo "== layout/rules.py on the drawn OTA"; $(PYTHON_EXE) layout/rules.py build/layout/ota.gds || exit 1; \
 	echo "== tests took $$(( $$(date +%s) - start )) s"
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@start=$$(date +%s); \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
 	echo "== signoff took $$(( $$(date +%s) - start )) s"
