@@ -81,7 +81,7 @@ switches: netlists
 	signoff sim signoff/shelgain.toml switches --corner ss_1p08V_m40C --samples 0
 
 # Each block's shortest bench at the crossings, recorded in doc/crossings.md
-crossings: netlists
+crossings: netlists extracted
 	tclsh crossings/crossings.tcl
 
 clean:
