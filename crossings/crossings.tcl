@@ -59,7 +59,7 @@ proc configuration {work duty} {
 }
 
 file delete -force $work
-file mkdir $work
+file mkdir $work $work/runs
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
 set failures 0
