@@ -48,8 +48,8 @@ build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
 extracted: build/extracted/ota_merged.spice
 
 build/extracted/ota_merged.spice: build/layout/ota.gds build/netlist/ota.spice scripts/merge_fingers.tcl
-	signoff extract signoff/ota.toml ota
-	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
+	signoff extract layout/extract.toml ota
+	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice build/netlist/ota.spice $@
 
 # Layout picture for the datasheet
 picture: doc/ota_layout.png

@@ -20,10 +20,10 @@ proc value {text} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+if {[llength $argv] != 3} {
+    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice SCHEMATIC.spice MERGED.spice"
 }
-lassign $argv source target
+lassign $argv source schematic target
 if {![file readable $source]} {
     fail "the extracted netlist $source is missing or unreadable"
 }
@@ -33,6 +33,43 @@ close $channel
 
 # Join continuation lines
 regsub -all {\n\+} $text { } text
+
+# Name each merged device after its schematic twin, which the benches probe
+if {![file readable $schematic]} {
+    fail "the schematic netlist $schematic is missing or unreadable"
+}
+set channel [open $schematic]
+set reference [read $channel]
+close $channel
+regsub -all {\n\+} $reference { } reference
+set names [dict create]
+set top [file rootname [file tail $schematic]]
+set inside 0
+foreach line [split $reference \n] {
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+        set inside [expr {[lindex $words 1] eq $top}]
+        continue
+    }
+    if {$first eq ".ends"} {
+        set inside 0
+        continue
+    }
+    if {!$inside || ![regexp {^sg13_(lv|hv)_[np]mos$} [lindex $words 5]]} {
+        continue
+    }
+    lassign $words name drain gate sourcenet bulk model
+    if {![regexp {\ml=(\S+)} $line -> length]} {
+        fail "$name of $schematic has no l"
+    }
+    set key [list $model [value [string trimright $length u]e-6] $gate $bulk {*}[lsort [list $drain $sourcenet]]]
+    if {[dict exists $names $key]} {
+        dict set names $key {}
+    } else {
+        dict set names $key $name
+    }
+}
 
 set head {}
 set tail {}
@@ -78,7 +115,7 @@ foreach line [split $text \n] {
         }
     }
     set ends [lsort [list $drain $sourcenet]]
-    set key [list $model [dict get $parameters l] $gate $bulk {*}$ends]
+    set key [list $model [value [dict get $parameters l]] $gate $bulk {*}$ends]
     if {![dict exists $groups $key]} {
         dict set groups $key [dict create drain $drain source $sourcenet count 0 \
             w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0 extra {}]
@@ -118,9 +155,13 @@ set index 0
 foreach key $order {
     set group [dict get $groups $key]
     lassign $key model length gate bulk
-    set line [format "XM%d %s %s %s %s %s w=%.6gu l=%s ng=%d" $index \
+    set name XF$index
+    if {[dict exists $names $key] && [dict get $names $key] ne ""} {
+        set name [dict get $names $key]
+    }
+    set line [format "%s %s %s %s %s %s w=%.6gu l=%.6gu ng=%d" $name \
         [dict get $group drain] $gate [dict get $group source] $bulk $model \
-        [expr {[dict get $group w] * 1e6}] $length [dict get $group count]]
+        [expr {[dict get $group w] * 1e6}] [expr {$length * 1e6}] [dict get $group count]]
     foreach quantity {ad as} {
         append line [format " %s=%.6gp" $quantity [expr {[dict get $group $quantity] * 1e12}]]
     }
