@@ -80,24 +80,24 @@ Xotaone 0 0 0 0 0 0 high 0 0 high 0 0 0 vdda vdda 0 0 vdda 0 ota
 Bfirst xotaone.o1n 0 V = 0.40 + 0.30*V(sweep)
 Vshort xotaone.o1p xotaone.o1n 10m
 
-* Hold p1 on for the cmfb refresh switches, the cmfb alone and unbiased
-* signoff renames nets two levels down, so the cmfb is placed on its own here.
-Xcmfbone 0 0 0 0 vocmone vcmbone vdda high 0 0 high vdda 0 cmfb
+* Hold p1 on for the cmfb refresh switches, in an unbiased OTA
+* Every run simulates the extracted OTA, whose cmfb nets are flat (xcm_ap).
+Xotacmone 0 0 0 0 0 0 high 0 0 high vocmone vcmbone 0 vdda vdda 0 0 vdda 0 ota
 Bvocmone vocmone 0 V = v(vocm) + 0.12*V(sweep)
 Bvcmbone vcmbone 0 V = v(vcmb) - 0.05 + 0.10*V(sweep)
-Vrefreshap xcmfbone.ap vocmone 10m
-Vrefreshan xcmfbone.an vocmone 10m
-Vrefreshbp xcmfbone.bp vcmbone 10m
-Vrefreshbn xcmfbone.bn vcmbone 10m
+Vrefreshap xotacmone.xcm_ap vocmone 10m
+Vrefreshan xotacmone.xcm_an vocmone 10m
+Vrefreshbp xotacmone.xcm_bp vcmbone 10m
+Vrefreshbn xotacmone.xcm_bn vcmbone 10m
 
 * Hold p2 on for the cmfb switches to the outputs and the control node
-Xcmfbtwo sensetwo sensetwo vctltwo 0 0 0 vdda 0 high high 0 vdda 0 cmfb
+Xotacmtwo 0 0 0 0 sensetwo sensetwo 0 high high 0 0 0 vctltwo vdda vdda 0 0 vdda 0 ota
 Bsensetwo sensetwo 0 V = v(vocm) - 0.25 + 0.62*V(sweep)
 Bvctltwo vctltwo 0 V = v(vcmb) - 0.05 + 0.10*V(sweep)
-Vsenseap xcmfbtwo.ap sensetwo 10m
-Vsensean xcmfbtwo.an sensetwo 10m
-Vsensebp xcmfbtwo.bp vctltwo 10m
-Vsensebn xcmfbtwo.bn vctltwo 10m
+Vsenseap xotacmtwo.xcm_ap sensetwo 10m
+Vsensean xotacmtwo.xcm_an sensetwo 10m
+Vsensebp xotacmtwo.xcm_bp vctltwo 10m
+Vsensebn xotacmtwo.xcm_bn vctltwo 10m
 
 .control
 set num_threads=1
