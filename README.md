@@ -2,7 +2,7 @@
 
 shelgain is a fully differential switched-capacitor sample-and-amplify stage with a gain of 2, built as a hard macro on IHP SG13G2. It drives the channel ADC of a direct-conversion receiver at 20 MS/s. The input is sampled on C_S (2 pF a side) in phase 1 and transferred to C_F (1 pF a side) in phase 2, with bottom-plate sampling: the summing-node switch opens on the early phase p1e before the input switches open on p1, so the charge that the input switches inject never reaches the summing node. A five-bit array on C_F trims the gain in steps of about 0.06%, and the target is a gain error within 0.25% after trim from 1.08 to 1.32 V and -40 to 125 C.
 
-This is the first cut: every block is transistors at schematic level and the stage works at the typical corner. Corners, mismatch, the drawn OTA, the model and the logic flow come next, and everything not met or not built yet is listed in `signoff/pending`.
+Every block is transistors on the kit. The OTA with its common-mode feedback is drawn in Magic (`layout/ota.tcl`, 350 by 161 um, picture in `doc/ota_layout.png`), clean in the kit's DRC and matched in LVS, and every stage bench simulates its extracted netlist. The real-number model, the logic bench, the flow of seq and the datasheet come next, and everything not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -21,11 +21,11 @@ This is the first cut: every block is transistors at schematic level and the sta
 
 | Block | Source | Contents |
 |---|---|---|
-| ota | `xschem/ota.sch` | PMOS-input telescopic first stage, NMOS common-source second stage, 2 pF Miller capacitors with rppd nulling resistors, first-stage short in phase 1 |
-| cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback (C_sense 200 fF, C_R 50 fF), acting on a quarter of the first-stage load through one inversion |
-| bias | `xschem/bias.sch` | mirrors from iref, vicm from a replica of the input branch, vocm divider, vcmb |
-| clkgen | `xschem/clkgen.sch` | non-overlapping phase generator and switch drivers on vddd, typed out by `scripts/clkgen/make_sch.py` |
-| network | `xschem/network.sch` | C_S and C_F of both sides, switches S1 to S4 |
+| ota | `xschem/ota.sch`, `layout/ota.tcl` | PMOS-input telescopic first stage (tail 1280/1, pair 200/0.35, cascodes 400/0.5 and 400/1, loads 800/4 um), NMOS common-source second stage, 1.65 pF Miller capacitors with rppd nulling resistors, first-stage short in phase 1 |
+| cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback (C_sense 200 fF, C_R 240 fF), acting on a quarter of the first-stage load through one inversion |
+| bias | `xschem/bias.sch`, `xschem/cmrep.sch` | mirrors from iref, vicm and the cascode gates from replicas of the stack, vocm divider, vcmb from a closed-loop replica of one OTA half |
+| clkgen | `xschem/clkgen.sch` | non-overlapping phase generator and switch drivers on vddd |
+| network | `xschem/network.sch` | C_S and C_F of both sides, switches S1 to S4, half-width dummies beside S3 |
 | trim | `xschem/trim.sch` | one side's bridged binary array on C_F |
 | seq | `rtl/seq.sv` | reset synchroniser and 32-cycle ready count, synthesised by Yosys to sg13g2 cells |
 | top | `spice/shelgain.spice` | hand-written SPICE that connects the blocks |
@@ -47,58 +47,60 @@ This is the first cut: every block is transistors at schematic level and the sta
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet). Unless a row says otherwise it comes from the full `signoff run signoff/shelgain.toml` that `.ci/run` made on a clean clone of commit 28b15f5. The clock rows come from `signoff sim signoff/shelgain.toml clkgen_edges --corner NAME` on the same netlists. A dash means that the row does not run at that corner, and "refused" means that the bench printed no figure because its operating-point check failed (see `signoff/pending`).
+Every stage figure below comes from the full `signoff run signoff/shelgain.toml` of commit 12720ef, in which the OTA is its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.tcl`) and the other blocks are schematics. The mismatch rows come from `signoff sim signoff/shelgain.toml trim --corner tt_1p20V_27C --samples 10` of commit 8540ce1, after the trim bench got its operating-point nodeset (sample 10 of the full run stopped on a time step). A dash means that the row does not run at that corner.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ss_1p08V_125C | ff_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
-| function_typical (sine error, % of 1 V) | at most 1 | 0.084 | - | - | - | met |
-| function (sine error, % of 1 V) | at most 1 | 0.084 | 0.138 | 0.307 | 0.059 | met |
-| sampling delay of the sine fit (ns) | reported | 1.22 | 1.48 | 2.63 | 0.79 | printed |
-| gain_error with the typical code held (%) | at most 0.25 | 0.010 | 0.117 | 0.472 | 0.058 | open at ss_1p08V_125C |
-| gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.004 to 0.021 | - | - | - | met |
-| gain_error_untrimmed (%) | stretch, reported | 0.162 | 0.287 | 0.638 | 0.114 | printed |
-| input_offset, 10 samples (mV) | stretch, reported | -3.0 to 4.4 | - | - | - | printed |
-| trim_step (%) | at most 0.1 | 0.058 | - | - | - | met |
-| settling at 20 MS/s (% of step) | at most 0.25 | 0.004 | 0.007 | 0.054 | 0.004 | met |
-| settling_25msps (% of step) | stretch, 0.25 | 0.010 | 0.085 | 0.538 | 0.008 | missed at ss_1p08V_125C |
-| dynamic_range at 125 C (dB) | at least 58 | 60.7 | refused | refused | refused | open |
-| dynamic_range_stretch at 125 C (dB) | stretch, 62 | 60.7 | refused | refused | refused | missed |
-| phase_margin (deg) | at least 55 | 80.3 | 88.0 | refused | 74.8 | open at ss_1p08V_125C |
-| cm_phase_margin (deg) | at least 55 | 65.6 | 62.2 | refused | 63.5 | open at ss_1p08V_125C |
-| bias_startup (% of 420 uA) | 90 to 110 | 99.2 | 93.5 | 97.2 | 99.5 | met |
-| common-mode error at ready (mV) | reported | -3.3 | -0.6 | 6.6 | 0.0 | printed |
-| cm_drift over 100 cycles (mV) | at most 20 | 1.2 | 7.9 | 8.2 | 0.8 | met |
-| power (mW) | at most 4 | 1.87 | - | - | - | met |
-| model_agreement (% of 1 V) | at most 0.1 | not built | | | | open |
-| logic_bench, logic_reset | 0 | not built | | | | open |
-| flow rows (route, antenna, derate, slack) | as locked | not built | | | | open |
-| ota_load_headroom_hot (V), ff at 125 C | at least 0.1 | - | - | - | 0.111 at 1.08 V, 0.103 at 1.32 V | met |
-| reset_residual at the p1e edge (% of the output) | at most 0.03 | 0.0008 | 0.0236 | 0.0006 | 0.0057 | met |
-| clock p1e lead (ns) | at least 0.2 | 0.50 | 0.55 | 0.84 | 0.33 | met |
-| clock non-overlap p1 to p2, p2 to p1 (ns) | 0.4 to 1.6 | 0.96, 0.94 | 1.33, 1.32 | 1.51, 1.48 | 0.64, 0.63 | met |
-| clock edges p1, p2 (ns) | at most 0.5 | 0.27, 0.26 | 0.39, 0.36 | 0.42, 0.40 | 0.19, 0.17 | met |
-| clock runt pulses after run rises | 0 | 0 | 0 | 0 | 0 | met |
-| switches S1, S2, S3, S4 (Ohm) | 500, 1000, 200, 400 | - | 447, 868, 157, 374 | - | - | met |
-| first-stage short, X reset (Ohm) | 400, 5000 | - | 361, 1964 | - | - | met |
+| function (sine error, % of 1 V) | at most 1 | 0.034 | 0.070 | 0.048 | 0.028 | met |
+| sampling delay of the sine fit (ns) | reported | 0.57 | 0.71 | 0.88 | 0.40 | printed |
+| gain_error with the typical code held (%) | at most 0.25 | 0.026 | 0.056 | 0.038 | 0.004 | met |
+| gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.002 to 0.026 | - | - | - | met |
+| gain_error_untrimmed (%) | reported | 0.079 | 0.109 | 0.095 | 0.050 | printed |
+| input_offset, 10 samples (mV) | reported | -2.9 to 0.7 | - | - | - | printed |
+| trim_step (%) | at most 0.1 | 0.055 | - | - | - | met |
+| settling at 20 MS/s (% of step) | at most 0.25 | 0.006 | 0.047 | 0.014 | 0.015 | met |
+| settling_25msps (% of step) | stretch, 0.25 | 0.035 | 0.287 | 0.181 | 0.003 | missed at ss_1p08V_m40C |
+| dynamic_range at 125 C (dB) | at least 58 | 58.6 | 59.2 | 59.2 | 57.1 | open at ff_1p32V_m40C |
+| phase_margin (deg) | at least 55 | 73.9 | 82.6 | 74.2 | 71.4 | met |
+| cm_phase_margin (deg) | at least 55 | 56.3 | 63.9 | 55.5 | 55.0 | met |
+| bias_startup (% of 400 uA) | 90 to 110 | 97.2 | 94.2 | 98.3 | 96.5 | met |
+| cm_drift over 100 cycles (mV) | at most 20 | 1.2 | 4.5 | 3.7 | 1.4 | met |
+| power (mW) | at most 4 | 2.03 | - | - | - | met |
+| model_agreement, logic_bench, logic_reset, flow rows | as locked | not built | | | | open |
+| OTA DC gain (dB) | at least 75 | 80.9 | 81.2 | 75.6 | 83.9 | met |
+| OTA DC gain at 125 C, vdda 1.08 and 1.32 V (dB) | at least 75 | - | - | 75.6, 79.2 | 77.1, 79.3 | met |
+| OTA least stack margin (mV) | at least 0 | 23.9 | 21.9 | 29.1 | 18.6 | met |
+| output common mode, frozen phase (mV) | within 5 | -0.001 | -0.001 | -0.010 | -0.001 | met |
+| vcmb replica loop margin (deg) | at least 55 | 63.2 | 61.2 | 66.9 | 58.0 | met |
+| common-mode error at ready, switched (mV) | within 5 | +5.6 | +2.7 | +3.0 | +7.5 | open |
+| trim range, smallest step (%) | at least 0.6, 0.03 | 1.68, 0.053 | - | - | - | met |
+| reset_residual before p1e falls (% of the output) | at most 0.03 | 0.00006 | 0.0027 | 0.0030 | 0.00002 | met |
+| summing-node lift at the end of phase 2 (mV) | reported | 18.8 | 15.8 | 16.6 | 25.1 | printed |
+| clock p1e lead (ns) | at least 0.2 | 0.29 to 0.76 over the corners | | | | met |
+| clock non-overlap and edges (ns) | 0.4 to 1.6, at most 0.5 | 0.63 to 1.52, at most 0.43 | | | | met |
+| switches S1, S2, S3, S4 (Ohm) | 500, 1000, 200, 400 | - | 358, 735, 162, 330 | S3 196 | - | met at every corner and crossing |
+| first-stage short, X reset, trim, cmfb switches (Ohm) | 400, 5000, 10000, 20000 | - | 289, 1123, 7023, 13230 | - | - | met at every corner and crossing |
 
-The rows from ota_load_headroom_hot down are the project's own, from the design review. The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 contributes 40% of the noise power and phase 2 60%.
+The rows from the OTA DC gain down are the project's own, from the design review. The OTA rows come from `benches/otaloop.spice`, whose summing nodes are tied 30 mV above vicm, above the largest lift that the step bench measures (11.8 to 28.1 mV at the four corners and both supply crossings). The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 gives 28% of the noise power.
 
-The whole run took 26 minutes on 8 cores (154 CPU-minutes), which is over the 50 CPU-minutes that the plan allows, because a clock cycle of the stage costs about 6 s in ngspice.
+The OTA's own configuration, `signoff run signoff/ota.toml` of commit c629ddb, ends in SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, the merged netlist accepted, its phase margin row met on the extracted OTA and its planted layout fault caught. `layout/rules.py` measures two more of the kit's rules on the drawn OTA and finds no violation: every N+ area outside a well lies within 5.44 um of a substrate tie (LU.b allows 20 um), and no wide-metal spacing is under its limit. The runs at the crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md`.
 
-Only the sine and startup benches simulate seq, since it acts only at start-up. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.8 s and a cycle of the whole stage with seq 6.6 s, as the wall time of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` divided by its cycles (133 cycles of the core with the present bench, 140 cycles of the stage with the bench of commit b9ab8bf).
+The full stage run took 11.5 minutes on 8 cores (85 CPU-minutes). Only the sine and startup benches simulate seq. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.5 s and a cycle of the whole stage with seq 4.2 s, as the wall times of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` (133 cycles, 193 s) and of the same command for sine (40 cycles, 169 s) at commit 8540ce1, divided by their cycles.
 
 ## Getting started
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, Yosys, ngspice 45 with OSDI, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. signoff judges every figure against the locked limits of the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, Yosys, ngspice 45 with OSDI, Magic, KLayout with a Python that imports its `klayout` module (`PYTHON_EXE`), Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. signoff judges every figure against the locked limits of the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The scripts are Tcl, except `layout/rules.py` and `layout/extblock.py`, which are Python because KLayout's geometry operations (sizing, merging and distance checks of GDS shapes) have no Tcl interface.
 
 On a fresh machine, run:
 
 ```
 make demo     # the stage at typical: sine error, sampling delay, power, settling
-make check    # netlists from source, the project's own tests, then signoff run on each configuration
+make check    # netlists, layout and extraction from source, the project's own tests, then signoff run on each configuration
 ```
 
-`make switches` sweeps every switch's on-resistance at ss_1p08V_m40C against its budget. `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending` with the time of each stage.
+`make layout` draws the OTA and `make extracted` extracts it and merges its fingers. `make switches` sweeps every switch's on-resistance at ss_1p08V_m40C against its budget. `make crossings` runs each block's shortest bench at the crossings and writes `doc/crossings.md`, outside CI. `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending` with the time of each stage.
 
 ## Open items
 
