@@ -20,28 +20,26 @@ proc value {text} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
+# Read a netlist with its continuation lines joined
+proc netlist {path what} {
+    if {![file readable $path]} {
+        fail "the $what $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    return $text
+}
+
 if {[llength $argv] != 3} {
     fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice SCHEMATIC.spice MERGED.spice"
 }
 lassign $argv source schematic target
-if {![file readable $source]} {
-    fail "the extracted netlist $source is missing or unreadable"
-}
-set channel [open $source]
-set text [read $channel]
-close $channel
-
-# Join continuation lines
-regsub -all {\n\+} $text { } text
+set text [netlist $source "extracted netlist"]
 
 # Name each merged device after its schematic twin, which the benches probe
-if {![file readable $schematic]} {
-    fail "the schematic netlist $schematic is missing or unreadable"
-}
-set channel [open $schematic]
-set reference [read $channel]
-close $channel
-regsub -all {\n\+} $reference { } reference
+set reference [netlist $schematic "schematic netlist"]
 set names [dict create]
 set top [file rootname [file tail $schematic]]
 set inside 0
