@@ -200,7 +200,7 @@ The change of plan for the OTA and its bias (``doc/redesign.rst``) was read by o
      - medium
      - The replica's control device gets at least 6 um2 and the main one about 60 um2, and the replica's mirrors at least a quarter of the main area.
      - ``loop`` and ``startup`` on fixed-seed mismatch samples.
-     - The control devices are 6/0.5 um (3 um2) in the replica and 30/0.5 um (15 um2) in the OTA, under the areas of the fix, because the shorter length keeps the pole at vq above the common-mode crossover. ``loop`` and ``startup`` were not run on mismatch samples. Open, listed.
+     - The control devices are 6/0.5 um (3 um2) in the replica and 30/0.5 um (15 um2) in the OTA, under the areas of the fix, because the shorter length keeps the pole at vq above the common-mode crossover. On ten fixed-seed mismatch samples at tt (a configuration outside CI), ``loop`` reads the frozen output common mode -8.5 to +5.2 mV from vocm (two samples outside 5 mV) and ``startup`` reads -3.7 to +12.6 mV at ready (five outside). A replica amplifier pair 16 times larger in area left the spread as it was (-8.46 to +5.17 mV) and cost 20 degrees of replica margin, so the amplifier is not the main source. Open, listed.
    * - R5
      - Tying the summing nodes at the level that phase 2 measures (about 30 mV from vicm) contradicts a deck check that the summing nodes sit within 5 mV of vicm, so such a deck would print nothing.
      - medium
@@ -236,7 +236,7 @@ The changes for the summing-node common mode of phase 2 (the last section of ``d
      - medium
      - Bound the skew of p1e and p1eb at every corner and crossing.
      - ``clkgen_edges`` with the S3 and dummy loads; the lift in ``step`` at every corner and crossing.
-     - The skew is not printed as a figure. The lift stays at +11.8 to +28.1 mV at every corner and crossing, so the dummies do not overshoot there. Open, listed.
+     - From the crossing times that ``clkgen_edges`` prints (p1e_fall, p1eb_rise, p1e_rise, p1eb_fall), p1eb follows p1e by 57 to 126 ps at the end of phase 1 and by 77 to 161 ps at its start, at the four corners of the full run and at every crossing; it never leads. The lift stays at +11.8 to +28.1 mV. Met.
    * - R8
      - The dummies remove the seed of the lift but not the gain of the positive path, and other seeds (S1, S2, the phase-1 output common mode) remain.
      - medium
@@ -260,7 +260,7 @@ The changes for the summing-node common mode of phase 2 (the last section of ``d
      - medium
      - Tie the control node to vcmb while run is low.
      - ``startup`` from 0 V at every corner.
-     - ``startup`` reaches a common mode within 7.5 mV of vocm by ready at every corner from a 0 V start; starts from the rails were not run. Open, listed.
+     - ``startup`` with the control node started at 0 V and at vdda (``.ic``, a configuration outside CI) reads at ready the same common-mode error as the normal start, within 0.02 mV at every corner (2.75 to 7.54 mV), so neither extreme is held. The control node is not tied while run is low. The error itself is that of row 14. Met for the start.
    * - R12
      - The plan named the control device both as an NMOS drawing from the diode and as a PMOS.
      - low
