@@ -200,7 +200,7 @@ The change of plan for the OTA and its bias (``doc/redesign.rst``) was read by o
      - medium
      - The replica's control device gets at least 6 um2 and the main one about 60 um2, and the replica's mirrors at least a quarter of the main area.
      - ``loop`` and ``startup`` on fixed-seed mismatch samples.
-     - The control devices are 6/0.5 um (3 um2) in the replica and 30/0.5 um (15 um2) in the OTA, under the areas of the fix, because the shorter length keeps the pole at vq above the common-mode crossover. On ten fixed-seed mismatch samples at tt (a configuration outside CI), ``loop`` reads the frozen output common mode -8.5 to +5.2 mV from vocm (two samples outside 5 mV) and ``startup`` reads -3.7 to +12.6 mV at ready (five outside). A replica amplifier pair 16 times larger in area left the spread as it was (-8.46 to +5.17 mV) and cost 20 degrees of replica margin, so the amplifier is not the main source. Open, listed.
+     - The control devices are 6/0.5 um (3 um2) in the replica and 30/0.5 um (15 um2) in the OTA, under the areas of the fix, because the shorter length keeps the pole at vq above the common-mode crossover. On ten fixed-seed mismatch samples at tt (a configuration outside CI), ``loop`` reads the frozen output common mode -8.5 to +5.2 mV from vocm (two samples outside 5 mV) and ``startup`` reads -3.7 to +12.6 mV at ready (five outside). Three attempts are recorded in ``doc/notes/replica-mismatch.md``; the best, a replica four times as wide, reads -5.85 to +3.26 mV with one sample outside. Open, listed.
    * - R5
      - Tying the summing nodes at the level that phase 2 measures (about 30 mV from vicm) contradicts a deck check that the summing nodes sit within 5 mV of vicm, so such a deck would print nothing.
      - medium
