@@ -11,15 +11,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Name the first other net in shapes that comes within 0.3 um of a box
+proc clash {shapes net x1 y1 x2 y2} {
+    foreach other $shapes {
+        lassign $other name a1 b1 a2 b2
+        if {$name ne $net && $x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $y1 < $b2 + 0.3 && $b1 < $y2 + 0.3} {
+            return $name
+        }
+    }
+    return {}
+}
+
 # Record a Metal3 piece of a net, so that lanes can drop vias on it
 proc piece {net x1 y1 x2 y2} {
     lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
     lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
-    foreach other $::pieces {
-        lassign $other name a1 b1 a2 b2
-        if {$name ne $net && $x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $y1 < $b2 + 0.3 && $b1 < $y2 + 0.3} {
-            error "metal3 of $net meets $name near [snap $x1] [snap $y1]"
-        }
+    set name [clash $::pieces $net $x1 $y1 $x2 $y2]
+    if {$name ne ""} {
+        error "metal3 of $net meets $name near [snap $x1] [snap $y1]"
     }
     lappend ::pieces [list $net $x1 $y1 $x2 $y2]
     rect m3 $x1 $y1 $x2 $y2
@@ -139,11 +148,9 @@ proc lane {net x {width 1.0} {bottom -1e9} {top 1e9}} {
         if {$high eq "" || $b2 > $high} {set high $b2}
     }
     if {$low eq ""} {error "lane of $net at [snap $x] crosses none of its metal3"}
-    foreach other $::lanes {
-        lassign $other name a1 b1 a2 b2
-        if {$name ne $net && $x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $low < $b2 + 0.3 && $b1 < $high + 0.3} {
-            error "metal4 lane of $net meets $name at [snap $x]"
-        }
+    set name [clash $::lanes $net $x1 $low $x2 $high]
+    if {$name ne ""} {
+        error "metal4 lane of $net meets $name at [snap $x]"
     }
     lappend ::lanes [list $net $x1 $low $x2 $high]
     rect m4 $x1 $low $x2 $high

@@ -20,6 +20,11 @@ proc value {text} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
+# Key a length by its value, so 0.35u and 3.5e-7 group alike
+proc length {text} {
+    return [format %.6g [value $text]]
+}
+
 # Read a netlist with its continuation lines joined
 proc netlist {path what} {
     if {![file readable $path]} {
@@ -58,10 +63,10 @@ foreach line [split $reference \n] {
         continue
     }
     lassign $words name drain gate sourcenet bulk model
-    if {![regexp {\ml=(\S+)} $line -> length]} {
+    if {![regexp {\ml=(\S+)} $line -> drawn]} {
         fail "$name of $schematic has no l"
     }
-    set key [list $model [value [string trimright $length u]e-6] $gate $bulk {*}[lsort [list $drain $sourcenet]]]
+    set key [list $model [length $drawn] $gate $bulk {*}[lsort [list $drain $sourcenet]]]
     if {[dict exists $names $key]} {
         dict set names $key {}
     } else {
@@ -113,7 +118,7 @@ foreach line [split $text \n] {
         }
     }
     set ends [lsort [list $drain $sourcenet]]
-    set key [list $model [value [dict get $parameters l]] $gate $bulk {*}$ends]
+    set key [list $model [length [dict get $parameters l]] $gate $bulk {*}$ends]
     if {![dict exists $groups $key]} {
         dict set groups $key [dict create drain $drain source $sourcenet count 0 \
             w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0 extra {}]
@@ -152,14 +157,14 @@ set lines [linsert $head 0 "* written by scripts/merge_fingers.tcl from $source"
 set index 0
 foreach key $order {
     set group [dict get $groups $key]
-    lassign $key model length gate bulk
+    lassign $key model drawn gate bulk
     set name XF$index
     if {[dict exists $names $key] && [dict get $names $key] ne ""} {
         set name [dict get $names $key]
     }
     set line [format "%s %s %s %s %s %s w=%.6gu l=%.6gu ng=%d" $name \
         [dict get $group drain] $gate [dict get $group source] $bulk $model \
-        [expr {[dict get $group w] * 1e6}] [expr {$length * 1e6}] [dict get $group count]]
+        [expr {[dict get $group w] * 1e6}] [expr {$drawn * 1e6}] [dict get $group count]]
     foreach quantity {ad as} {
         append line [format " %s=%.6gp" $quantity [expr {[dict get $group $quantity] * 1e12}]]
     }
