@@ -48,6 +48,15 @@ let sumshift = 1e3*((sump2 + sumn2)/2 - (sump1 + sumn1)/2)
 set sumshift = "$&sumshift"
 set resetpct = "$&resetpct"
 
+* Write the cycles around the step for the datasheet
+set mainplot = $curplot
+let cut-tstart = 370e-9
+let cut-tstop = 455e-9
+cutout
+let vout = v(outp) - v(outn)
+wrdata step_waveform.txt vout v(p1e)
+setplot $mainplot
+
 * Run at 25 MS/s
 alterparam period=40n
 reset
