@@ -41,7 +41,7 @@ Every block is transistors on the kit. The OTA with its common-mode feedback is 
 | outp, outn | output | differential output, 1 Vppd full scale, valid at the end of phase 2, 1 pF load each |
 | clk | input | sample clock, 20 MS/s, high is phase 1 |
 | rst_n | input | active-low reset, released on a rising clk edge |
-| ready | output | high 32 cycles after reset release, once the common-mode loop has settled |
+| ready | output | high 32 cycles after run rises (the 34th rising clk edge after reset release), once the common-mode loop has settled |
 | trim4 to trim0 | input | static gain trim code, mid-scale 10000, gain falls as the code rises |
 | iref | input | 10 uA reference current sunk from the pin |
 
