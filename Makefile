@@ -12,7 +12,8 @@ TESTS := $(sort $(wildcard tests/test_*.tcl))
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted picture test signoff check demo switches crossings clean
+.PHONY: all netlists layout extracted picture test signoff check demo switches crossings flow datasheet clean
+.PHONY: model-records model-transfer model-spectrum model-trim
 
 all: netlists
 
@@ -83,6 +84,56 @@ switches: netlists
 # Each block's shortest bench at the crossings, recorded in doc/crossings.md
 crossings: netlists extracted
 	tclsh crossings/crossings.tcl
+
+# seq through the stock OpenROAD flow, as the flow bench runs it
+flow: $(SEQ)
+	flow/run.sh
+
+# Model parameters from the model bench at one corner
+# Run these without -j, because each model bench run holds two ngspice processes.
+MODEL_CORNERS := tt_1p20V_27C ss_1p08V_m40C ss_1p08V_125C ff_1p32V_m40C
+MODEL_SOURCES := model/shelgain.sv model/replay.sv rtl/seq.sv scripts/model.tcl
+temperature_tt_1p20V_27C := 27
+temperature_ss_1p08V_m40C := -40
+temperature_ss_1p08V_125C := 125
+temperature_ff_1p32V_m40C := -40
+
+.PRECIOUS: build/model/params_%.txt build/model/noise_%.log
+
+build/model/params_%.txt: $(NETLISTS) $(SEQ) build/extracted/ota_merged.spice benches/model.tcl benches/sampling.spice benches/otaloop.spice $(MODEL_SOURCES)
+	@mkdir -p build/model
+	rm -rf build/model/run_$*
+	signoff sim signoff/shelgain.toml model --corner $* --samples 0 --out build/model/run_$*
+	cp build/model/run_$*/spec/model/$*/model_params.txt $@
+
+# Noise bench at the corner's own temperature
+build/model/noise_%.log: $(NETLISTS) build/extracted/ota_merged.spice benches/noise.spice
+	@mkdir -p build/model
+	rm -rf build/model/noise_$*
+	signoff sim signoff/shelgain.toml noise --corner $* --samples 0 --at temp=$(temperature_$*) --out build/model/noise_$*
+	cp build/model/noise_$*/spec/noise/$*_temp_*/run.log $@
+
+# Long records through the model, recorded in doc/model_records.md
+build/model/transfer_%.txt: build/model/params_%.txt scripts/model_records.tcl $(MODEL_SOURCES)
+	tclsh scripts/model_records.tcl transfer $*
+
+build/model/spectrum_%.txt: build/model/params_%.txt build/model/noise_%.log scripts/model_records.tcl $(MODEL_SOURCES)
+	tclsh scripts/model_records.tcl spectrum $* build/model/noise_$*.log
+
+build/model/trim_gain.txt: $(MODEL_CORNERS:%=build/model/params_%.txt) scripts/model_records.tcl $(MODEL_SOURCES)
+	tclsh scripts/model_records.tcl trim
+
+model-transfer: $(MODEL_CORNERS:%=build/model/transfer_%.txt)
+model-spectrum: $(MODEL_CORNERS:%=build/model/spectrum_%.txt)
+model-trim: build/model/trim_gain.txt
+model-records: model-transfer model-spectrum model-trim
+
+# Datasheet tables and plots from the runs in build/signoff and build/model
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+MODEL_RUN ?= make model-records of commit $(DATASHEET_COMMIT)
+
+datasheet:
+	tclsh scripts/datasheet.tcl --commit $(DATASHEET_COMMIT) --model-run '$(MODEL_RUN)'
 
 clean:
 	rm -rf build

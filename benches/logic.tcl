@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval logicbench {
     variable root $::root
-    variable params [file join $::root tests cases logic params_tt_1p20V_27C.txt]
+    variable params [file join $::root model params_tt_1p20V_27C.txt]
     variable gates [file join $::root build seq seq.v]
 
     # Compiler notes that are expected and left out of the output

@@ -152,6 +152,25 @@ echo loop crossover $&fcmhz MHz
 echo phase_margin_deg = $&pm
 echo dc_gain_db = $&dcgainv
 echo stack_margin_v = $&stackv
+
+* Closed-loop figures for the model: crossover, feedback factor at 1 MHz and input offset
+echo crossover_mhz = $&fcmhz
+setplot ac1
+let mhzindex = 0
+let m = 0
+while m < length(frequency)
+  if mhzindex = 0 and real(frequency[m]) >= 1e6
+    let mhzindex = m
+  end
+  let m = m + 1
+end
+let fbratio = abs((v(sump) - v(sumn))/(v(outp) - v(outn)))
+let fbfactor = fbratio[mhzindex]
+let signedgain = real((v(otap) - v(otan))/(v(sump) - v(sumn)))
+setplot op1
+let offsetmv = 1e3*((v(sump) - v(sumn)) - (v(outp) - v(outn))/ac1.signedgain[0])
+echo feedback_factor = $&ac1.fbfactor
+echo input_offset_mv = $&offsetmv
 .endc
 
 .end

@@ -22,7 +22,7 @@ In sign-off they are the command benches `logic` and `flow`. The logic bench pri
 
 ## Logic bench
 
-`benches/logic/bench.sv` drives the real-number model (`model/shelgain.sv`, which holds seq and the core) in Icarus with the typical parameters in `tests/cases/logic/params_tt_1p20V_27C.txt` and the mid-scale trim code 10000. The input steps in mid phase 2 to a new level of up to 0.25 V differential each cycle. The clock is driven by the bench, so it can stop in either level and release reset at any point. Each check counts its failures, and the bench prints the total.
+`benches/logic/bench.sv` drives the real-number model (`model/shelgain.sv`, which holds seq and the core) in Icarus with the typical parameters in `model/params_tt_1p20V_27C.txt`, which the model bench wrote at tt_1p20V_27C, and the mid-scale trim code 10000. The input steps in mid phase 2 to a new level of up to 0.25 V differential each cycle. The clock is driven by the bench, so it can stop in either level and release reset at any point. Each check counts its failures, and the bench prints the total.
 
 | Check | Judged | Clean | ready_count_one_short |
 |---|---|---|---|
