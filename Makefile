@@ -90,7 +90,7 @@ flow: $(SEQ)
 	flow/run.sh
 
 # Model parameters from the model bench at one corner
-# Run these without -j, because each model bench run holds two ngspice processes.
+# Each model bench run holds two ngspice processes, so give make at most half the cores as -j.
 MODEL_CORNERS := tt_1p20V_27C ss_1p08V_m40C ss_1p08V_125C ff_1p32V_m40C
 MODEL_SOURCES := model/shelgain.sv model/replay.sv rtl/seq.sv scripts/model.tcl
 temperature_tt_1p20V_27C := 27

@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model.tcl]
+source [file join $root scripts spiceinit.tcl]
 
 namespace eval modelbench {
     variable root $::root
@@ -165,22 +166,6 @@ proc modelbench::block_deck {path title header netlist bench {parameters {}}} {
     model::spit $path $text
 }
 
-# Make sure ngspice finds the kit's start-up file
-proc modelbench::spiceinit {folder} {
-    global env
-    if {[info exists env(SPICE_USERINIT_DIR)] && [file exists [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        return "from $env(SPICE_USERINIT_DIR)"
-    }
-    if {[file exists [file join $folder .spiceinit]]} {
-        return "already in the run folder"
-    }
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set and the run folder has no .spiceinit"
-    }
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    return "copied from the kit"
-}
-
 # Start ngspice on a deck in the run folder, its output in a log
 proc modelbench::start {folder deck} {
     set log [file rootname $deck].log
@@ -236,7 +221,7 @@ proc modelbench::run {} {
     say "corner $corner, header $env(SIGNOFF_HEADER)"
     say "netlist $env(SIGNOFF_NETLIST): subcircuits [join $cells {, }]"
     set env(PDK) ihp-sg13g2
-    say "start-up file [spiceinit $folder]"
+    say "start-up file [kit::spiceinit $folder]"
 
     # Write the stimulus once for both simulators
     lassign [stimulus] settings inputs codes

@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tester trim.tcl]
+source [file join $root scripts spiceinit.tcl]
 
 namespace eval trimbench {
     variable root $::root
@@ -135,22 +136,6 @@ proc trimbench::write_deck {path title header netlist top} {
     }
     puts $handle ".end"
     close $handle
-}
-
-# Make sure ngspice finds the kit's start-up file
-proc trimbench::spiceinit {folder} {
-    global env
-    if {[info exists env(SPICE_USERINIT_DIR)] && [file exists [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        return "from $env(SPICE_USERINIT_DIR)"
-    }
-    if {[file exists [file join $folder .spiceinit]]} {
-        return "already in the run folder"
-    }
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set and the run folder has no .spiceinit"
-    }
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    return "copied from the kit"
 }
 
 # Start one ngspice in pipe mode
@@ -389,7 +374,7 @@ proc trimbench::run {top} {
     set files [lmap {- file} [regexp -all -inline -nocase -line {^\.include\s+"?([^"\s]+)} $netlist] {file tail $file}]
     say "netlist $env(SIGNOFF_NETLIST): subcircuits [listing $cells], includes [listing $files]"
     set env(PDK) ihp-sg13g2
-    say "start-up file [spiceinit $folder]"
+    say "start-up file [kit::spiceinit $folder]"
 
     # Write the typical header
     set typical [typical_header $header]

@@ -48,13 +48,13 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - The code and the input step inside one transient, about six cycles a code, and the search runs in one ngspice process through a pipe.
      - ``.ci/run`` prints each stage's time, and the README records it.
-     - A full ``signoff run`` of the stage takes 11.5 minutes on 8 cores (85 CPU-minutes) at reltol 1e-3 with the extracted OTA. Met.
+     - The trim bench takes 1.5 to 3.3 minutes at each corner and each mismatch sample. A full ``signoff run`` of the stage takes 17.7 minutes on 8 cores at reltol 1e-3 with the extracted OTA, the model bench included (commit 5814dd9). Met.
    * - 7
      - The held sample lags the source by the input time constant, so a model without it, or a sine referred to the clk edge, misses by more than the limits.
      - medium
-     - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model takes the same delay.
-     - ``sine`` (fit tested in ``tests/test_sinefit.tcl``), and the model when it is built.
-     - ``sampling_delay_ns`` is printed at every corner, and the sine error is at most 0.070% of 1 V. The model is not built yet, listed.
+     - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model holds its input with a sampling delay that the sampling bench (clkgen, network and trim with the 200 Ohm source) measures at the same corner.
+     - ``sine`` (fit tested in ``tests/test_sinefit.tcl``); ``model``, whose stimulus holds one period of a 333 kHz full-scale sine.
+     - ``sampling_delay_ns`` is printed at every corner, and the sine error is at most 0.070% of 1 V. The sampling bench gives 0.36 to 0.88 ns against the sine fit's 0.40 to 0.88 ns, and ``model_agreement`` reads 0.0066 to 0.047% of 1 V at the four corners (``doc/model_records.md``). Met.
    * - 8
      - The phase-1 noise frozen when S3 opens is counted without the parasitic input capacitance, so the stretch dynamic range misses by over 1 dB.
      - medium
@@ -130,7 +130,7 @@ The first cut was read as netlists and run again outside the project. Rows 13 to
      - high
      - Only sine and startup simulate seq; the other benches drive shelgain_core with clkgen. The stage runs at reltol 1e-3 (``doc/notes/stage-simulation-time.md``) and on the extracted OTA with its fingers merged.
      - ``.ci/run`` prints the time of each stage.
-     - The full ``signoff run`` of the stage takes 11.5 minutes on 8 cores (85 CPU-minutes); the CI time is in the README. Met.
+     - With the model, logic and flow benches and four planted faults, the full ``signoff run`` of the stage takes 17.7 minutes on 8 cores (commit 5814dd9), and both configurations 18.4 minutes; the CI time is in the README. Met.
    * - 18
      - clkgen was written by Python scripts, and the README gave C_R as 50 fF.
      - low

@@ -448,6 +448,11 @@ proc corner_cell {row entries corner} {
 proc netlist_label {row run extracted entries} {
     set figure [dict get $row figure]
     set expected [expr {$run eq "OTA" ? "layout" : "schematic"}]
+
+    # Commands with no corners run on what the configuration names, not on a netlist
+    if {[string match logic.* $figure] || [string match flow.* $figure]} {
+        set expected configured
+    }
     foreach entry $entries {
         if {[dict get $entry netlist] ne $expected} {
             fail "values.csv: [dict get $row name] was simulated on the [dict get $entry netlist], where $expected is expected"
@@ -978,7 +983,7 @@ if {"model" in $outputs} {
         set noise [comment_value $path $comments noise_rms_v]
         lassign [read_columns [file join $model transfer_$corner.txt] "model's transfer curve" 3] transfer
         set inl [tcl::mathfunc::max {*}[lmap row $transfer {expr {abs([lindex $row 2])}}]]
-        append text "| $corner | [figure $sndr] | [figure [expr {1e6 * $noise}]] | [figure $inl] |\n"
+        append text "| $corner | [figure $sndr] | [figure [expr {1e6 * $noise}]] | [format %.1e $inl] |\n"
     }
     set datasheet_text [replace_block $datasheet_text model $text]
 }

@@ -2,7 +2,7 @@
 
 shelgain is a fully differential switched-capacitor sample-and-amplify stage with a gain of 2, built as a hard macro on IHP SG13G2. It drives the channel ADC of a direct-conversion receiver at 20 MS/s. The input is sampled on C_S (2 pF a side) in phase 1 and transferred to C_F (1 pF a side) in phase 2, with bottom-plate sampling: the summing-node switch opens on the early phase p1e before the input switches open on p1, so the charge that the input switches inject never reaches the summing node. A five-bit array on C_F trims the gain in steps of about 0.06%, and the target is a gain error within 0.25% after trim from 1.08 to 1.32 V and -40 to 125 C.
 
-Every block is transistors on the kit. The OTA with its common-mode feedback is drawn in Magic (`layout/ota.tcl`, 350 by 161 um, picture in `doc/ota_layout.png`), clean in the kit's DRC and matched in LVS, and every stage bench simulates its extracted netlist. The real-number model, the logic bench, the flow of seq and the datasheet come next, and everything not met or not built yet is listed in `signoff/pending`.
+Every block is transistors on the kit. The OTA with its common-mode feedback is drawn in Magic (`layout/ota.tcl`, 350 by 161 um, picture in `doc/ota_layout.png`), clean in the kit's DRC and matched in LVS, and every stage bench simulates its extracted netlist. A real-number SystemVerilog model (`model/shelgain.sv`) takes its parameters from block benches at each corner and is held against the transistors on the settled output. seq has a self-checking Icarus testbench around the model and a reset test, and it goes through the stock OpenROAD flow. The datasheet for integrators is `doc/datasheet.md`. Every row that is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,6 +29,8 @@ Every block is transistors on the kit. The OTA with its common-mode feedback is 
 | trim | `xschem/trim.sch` | one side's bridged binary array on C_F |
 | seq | `rtl/seq.sv` | reset synchroniser and 32-cycle ready count, synthesised by Yosys to sg13g2 cells |
 | top | `spice/shelgain.spice` | hand-written SPICE that connects the blocks |
+| model | `model/shelgain.sv` | real-number model of shelgain_core and of the macro with seq (`doc/model_records.md`) |
+| flow | `flow/` | seq through the stock OpenROAD flow scripts, timed per corner (`doc/logic.md`) |
 
 ## Ports
 
@@ -47,26 +49,29 @@ Every block is transistors on the kit. The OTA with its common-mode feedback is 
 
 ## Results
 
-Every stage figure below comes from the full `signoff run signoff/shelgain.toml` of commit 12720ef, in which the OTA is its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.tcl`) and the other blocks are schematics. The mismatch rows come from `signoff sim signoff/shelgain.toml trim --corner tt_1p20V_27C --samples 10` of commit 8540ce1, after the trim bench got its operating-point nodeset (sample 10 of the full run stopped on a time step). A dash means that the row does not run at that corner.
+Every stage figure below comes from the full `signoff run signoff/shelgain.toml` of commit 5814dd9, in which the OTA is its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.tcl`) and the other blocks are schematics. The model row compares the real-number model with that stage, the logic rows come from Icarus and the flow rows from the stock OpenROAD flow of seq. A dash means that the row does not run at that corner.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ss_1p08V_125C | ff_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | function (sine error, % of 1 V) | at most 1 | 0.034 | 0.070 | 0.048 | 0.028 | met |
 | sampling delay of the sine fit (ns) | reported | 0.57 | 0.71 | 0.88 | 0.40 | printed |
 | gain_error with the typical code held (%) | at most 0.25 | 0.026 | 0.056 | 0.038 | 0.004 | met |
-| gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.002 to 0.026 | - | - | - | met |
+| gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.0016 to 0.026 | - | - | - | met |
 | gain_error_untrimmed (%) | reported | 0.079 | 0.109 | 0.095 | 0.050 | printed |
 | input_offset, 10 samples (mV) | reported | -2.9 to 0.7 | - | - | - | printed |
 | trim_step (%) | at most 0.1 | 0.055 | - | - | - | met |
 | settling at 20 MS/s (% of step) | at most 0.25 | 0.006 | 0.047 | 0.014 | 0.015 | met |
 | settling_25msps (% of step) | stretch, 0.25 | 0.035 | 0.287 | 0.181 | 0.003 | missed at ss_1p08V_m40C |
 | dynamic_range at 125 C (dB) | at least 58 | 58.6 | 59.2 | 59.2 | 57.1 | open at ff_1p32V_m40C |
-| phase_margin (deg) | at least 55 | 73.9 | 82.6 | 74.2 | 71.4 | met |
+| phase_margin (deg) | at least 55 | 73.8 | 82.6 | 74.2 | 71.4 | met |
 | cm_phase_margin (deg) | at least 55 | 56.3 | 63.9 | 55.5 | 55.0 | met |
 | bias_startup (% of 400 uA) | 90 to 110 | 97.2 | 94.2 | 98.3 | 96.5 | met |
 | cm_drift over 100 cycles (mV) | at most 20 | 1.2 | 4.5 | 3.7 | 1.4 | met |
 | power (mW) | at most 4 | 2.03 | - | - | - | met |
-| model_agreement, logic_bench, logic_reset, flow rows | as locked | not built | | | | open |
+| model_agreement (% of 1 V) | at most 0.1 | 0.013 | 0.047 | 0.031 | 0.0066 | met |
+| logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | - | - | - | met |
+| flow route and antenna violations, derate (%) | 0, 0, at least 5 | 0, 0, 5.0 | - | - | - | met |
+| flow setup and hold slack, slow and fast corners (ns) | at least 0 | 38.8 and 0.367 slow, 39.4 and 0.123 fast | - | - | - | met |
 | OTA DC gain (dB) | at least 75 | 80.9 | 81.2 | 75.6 | 83.9 | met |
 | OTA DC gain at 125 C, vdda 1.08 and 1.32 V (dB) | at least 75 | - | - | 75.6, 79.2 | 77.1, 79.3 | met |
 | OTA least stack margin (mV) | at least 0 | 23.9 | 21.9 | 29.1 | 18.6 | met |
@@ -83,13 +88,15 @@ Every stage figure below comes from the full `signoff run signoff/shelgain.toml`
 
 The rows from the OTA DC gain down are the project's own, from the design review. The OTA rows come from `benches/otaloop.spice`, whose summing nodes are tied 30 mV above vicm, above the largest lift that the step bench measures (11.8 to 28.1 mV at the four corners and both supply crossings). The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 gives 28% of the noise power.
 
-The OTA's own configuration, `signoff run signoff/ota.toml` of commit c629ddb, ends in SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, the merged netlist accepted, its phase margin row met on the extracted OTA and its planted layout fault caught. `layout/rules.py` measures two more of the kit's rules on the drawn OTA and finds no violation: every N+ area outside a well lies within 5.44 um of a substrate tie (LU.b allows 20 um), and no wide-metal spacing is under its limit. The runs at the crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md`.
+Four planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each was caught in the runs above. Swapping the replica amplifier's inputs leaves the loop bench without a replica margin at any corner. A cascode bias diode ten times too wide drops the OTA's DC gain to 55.7 to 63.7 dB against 75 dB. That gain is the finite gain that the model reads from the OTA bench, so the fault would lower the model's gain by 0.2 to 0.6% through 1/(1 + 1/(A beta)) (computed from the printed gains, not run). A crossed input unit in the layout fails LVS in `signoff/ota.toml`, and a ready count one cycle short in seq gives 9 failures in the logic bench.
 
-The full stage run took 11.5 minutes on 8 cores (85 CPU-minutes). Only the sine and startup benches simulate seq. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.5 s and a cycle of the whole stage with seq 4.2 s, as the wall times of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` (133 cycles, 193 s) and of the same command for sine (40 cycles, 169 s) at commit 8540ce1, divided by their cycles.
+The OTA's own configuration, `signoff run signoff/ota.toml` of commit 5814dd9, ends in SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, the merged netlist accepted, its phase margin row met on the extracted OTA and its planted layout fault caught. `layout/rules.py` measures two more of the kit's rules on the drawn OTA and finds no violation: every N+ area outside a well lies within 5.44 um of a substrate tie (LU.b allows 20 um), and no wide-metal spacing is under its limit. The runs at the crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md`.
+
+The full stage run took 17.7 minutes on 8 cores (about 127 minutes of bench runs added up), and both configurations together 18.4 minutes. The model bench is the longest run at each corner, about 5.5 minutes while the other benches share the cores. In this run it started 11 minutes in, after the benches of the rows that come before it in the locked limits, so it set the end of the run. Only the sine and startup benches simulate seq. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.5 s and a cycle of the whole stage with seq 4.2 s, as the wall times of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` (133 cycles, 193 s) and of the same command for sine (40 cycles, 169 s) at commit 8540ce1, divided by their cycles.
 
 ## Getting started
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, Yosys, ngspice 45 with OSDI, Magic, KLayout with a Python that imports its `klayout` module (`PYTHON_EXE`), Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. signoff judges every figure against the locked limits of the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, Yosys, ngspice 45 with OSDI, Magic, KLayout with a Python that imports its `klayout` module (`PYTHON_EXE`), Icarus Verilog 13 (iverilog and vvp, for the model and the logic benches), OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`, platform ihp-sg13g2), Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on this machine. signoff judges every figure against the locked limits of the specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The scripts are Tcl, except `layout/rules.py` and `layout/extblock.py`, which are Python because KLayout's geometry operations (sizing, merging and distance checks of GDS shapes) have no Tcl interface.
 
@@ -100,7 +107,7 @@ make demo     # the stage at typical: sine error, sampling delay, power, settlin
 make check    # netlists, layout and extraction from source, the project's own tests, then signoff run on each configuration
 ```
 
-`make layout` draws the OTA and `make extracted` extracts it and merges its fingers. `make switches` sweeps every switch's on-resistance at ss_1p08V_m40C against its budget. `make crossings` runs each block's shortest bench at the crossings and writes `doc/crossings.md`, outside CI. `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending` with the time of each stage.
+`make layout` draws the OTA and `make extracted` extracts it and merges its fingers. `make flow` runs seq through the stock OpenROAD flow into `build/flow`. `make model-records` runs the model bench at each corner for its parameters and then the long records through the model (transfer curve, spectrum, gain over every trim code), recorded in `doc/model_records.md`. Give it at most `-j4` on 8 cores, because each model bench run holds two ngspice processes. `make datasheet` regenerates the datasheet's results tables and plots from the runs in `build/signoff` and `build/model`, and needs gnuplot (Debian package gnuplot-nox). `make switches` sweeps every switch's on-resistance at ss_1p08V_m40C against its budget. `make crossings` runs each block's shortest bench at the crossings and writes `doc/crossings.md`, outside CI. `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending` with the time of each stage.
 
 ## Open items
 

@@ -66,7 +66,7 @@ The model bench `benches/model.tcl` judges the row model_agreement. At one corne
 
 Levels and codes change 5 ns into phase 1, with 1 ns input edges and 0.2 ns code edges. The bench fails when a simulation fails, a reading is missing, or the two sample lists differ in length or in time.
 
-These figures come from the model with parameters from the extracted-OTA block benches, against the stage on the extracted OTA. Each run is `signoff sim /tmp/model/try.toml model --corner CORNER --samples 0 --out build/model/run_CORNER`, where the scratch configuration includes `signoff/shelgain.toml` and adds the model bench, on commit e7c633f with the model's files of this change not yet committed.
+These figures come from the model with parameters from the extracted-OTA block benches, against the stage on the extracted OTA. The error_pct_fs column is the model row of the full `signoff run signoff/shelgain.toml` of commit 5814dd9. The other columns come from `signoff sim` runs of the same bench at each corner, one at a time, on the same files before they were committed, which printed the same figures within 0.0001%. `make -j4 model-records` at commit 5814dd9 reran the bench at every corner and printed the same figures again.
 
 | Corner | error_pct_fs | Largest difference | Wall time |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The offset is zero to rounding at every corner, since the runs hold no mismatch.
 
 The records run the model with the parameter file of each corner's model bench run (`build/model/params_CORNER.txt`) and write their data to `build/model/`. Every figure in this section comes from the model, with parameters from the block benches on the extracted OTA, and none from a transistor simulation of the stage. The model holds no nonlinearity, so its transfer curve is a straight line to the print's rounding and its INL record checks only the model's arithmetic. The stage's own nonlinearity shows in the function row of the transistor benches. In the same way, the spectrum's SNDR is set by the noise that is added.
 
-Each record was made by the make targets `model-transfer`, `model-spectrum` and `model-trim` (together `make model-records`), run from a scratch makefile that includes the project's Makefile and these targets, on commit e7c633f with this change's model files. The parameter files are those of the model bench runs above. The noise comes from `signoff sim signoff/shelgain.toml noise --corner CORNER --samples 0 --at temp=T --out build/model/noise_CORNER` at the corner's own temperature (the noise bench's row runs at 125 C). No record failed.
+Each record below was made by `make -j4 model-records` at commit 5814dd9 (5 minutes on 8 cores), which runs the model bench at each corner for its parameter file and then the make targets `model-transfer`, `model-spectrum` and `model-trim`. The noise comes from `signoff sim signoff/shelgain.toml noise --corner CORNER --samples 0 --at temp=T --out build/model/noise_CORNER` at the corner's own temperature (the noise bench's row runs at 125 C). No record failed.
 
 | Corner | Gain at 10000 | Largest INL (% of 1 V) | Noise bench range (dB) | Noise added (uV rms) | SNDR (dB) | Gain at 00000 and 11111 |
 |---|---|---|---|---|---|---|
