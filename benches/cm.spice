@@ -10,6 +10,7 @@ shelgain common-mode drift bench
 .param amplitude=0.25
 
 .include $ROOT/benches/core_stimulus.spice
+.include $ROOT/benches/core_code.spice
 
 * Full-scale differential sine
 Vsinep sourcep cm SIN(0 {amplitude/2} {frequency})

@@ -18,13 +18,6 @@ Rclk clksource clk 100
 Vrun runsource 0 PWL(0 0 2n 0 {2n+edge} {vddd})
 Rrun runsource run 100
 
-* Trim pins at the code that the deck gives
-Vtrim4 trim4 0 {vddd*floor(code/16)}
-Vtrim3 trim3 0 {vddd*(floor(code/8) - 2*floor(code/16))}
-Vtrim2 trim2 0 {vddd*(floor(code/4) - 2*floor(code/8))}
-Vtrim1 trim1 0 {vddd*(floor(code/2) - 2*floor(code/4))}
-Vtrim0 trim0 0 {vddd*(code - 2*floor(code/2))}
-
 Xclkgen clk run p1 p1b p1e p1eb p2 p2b vddd 0 clkgen
 Xdut vdda vddd 0 inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref
 + p1 p1b p1e p1eb p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb shelgain_core

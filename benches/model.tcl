@@ -73,6 +73,7 @@ proc modelbench::stimulus {} {
     }
     incr cycle $tone_cycles
 
+    # Raise run 2 ns into the first phase 1, where the core stimulus raises it
     set settings [dict create period $period cycles $cycle first [expr {$warmup + 1}] run 2e-9 step $replay_step]
     return [list $settings $inputs $codes]
 }
@@ -88,35 +89,11 @@ proc modelbench::stage_deck {path corner header netlist stimulus} {
     append text "
 .param period=[dict get $stimulus period]
 .param edge=0.2n
+.param duty=0.5
+.include \"[file normalize [file join $root benches core_stimulus.spice]]\"
 
-* Supplies and reference
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref iref 0 10u
-
-* Inputs through 200 Ohm per side
-Vcm cm 0 {vdd/2}
-[model::spice_sources $stimulus]Rsourcep sourcep inp 200
-Rsourcen sourcen inn 200
-
-* Clock and run through 100 Ohm, run rising 2 ns into the first phase 1
-Vclk clksource 0 PULSE(0 {vddd} 0 {edge} {edge} {period/2-edge} {period})
-Rclk clksource clk 100
-Vrun runsource 0 PWL(0 0 [dict get $stimulus run] 0 {[dict get $stimulus run]+edge} {vddd})
-Rrun runsource run 100
-
-Xclkgen clk run p1 p1b p1e p1eb p2 p2b vddd 0 clkgen
-Xdut vdda vddd 0 inp inn outp outn trim4 trim3 trim2 trim1 trim0 iref
-+ p1 p1b p1e p1eb p2 p2b sump sumn plp pln xp xn vctl vicm vocm vcmb shelgain_core
-
-* ADC sampling capacitors
-Cloadp outp 0 1p
-Cloadn outn 0 1p
-
-* Tie the cmfb control node to its settled level for the operating point only.
-* The 1 MH inductor is a short at DC and carries under 1 pA in the transient.
-Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(vcmb) - v(vocm)
-Ltiectl tiectl vctl 1Meg
+* Input and trim pins playing the stimulus
+[model::spice_sources $stimulus]
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control

@@ -9,6 +9,7 @@ shelgain step bench
 .param code=16
 
 .include $ROOT/benches/core_stimulus.spice
+.include $ROOT/benches/core_code.spice
 
 * Differential step of 0.5 V in phase 1 of cycle 8
 Vstepp sourcep cm PWL(0 {-step/2} {8*period+2n} {-step/2} {8*period+2n+edge} {step/2})

@@ -130,8 +130,9 @@ proc trimbench::write_deck {path title header netlist top} {
     set handle [open $path w]
     puts $handle "* $title"
     set stimulus [file join $root benches core_stimulus.spice]
+    set code [file join $root benches core_code.spice]
     set circuit [file join $root benches trim_run.spice]
-    foreach included [list $header $netlist $top $stimulus $circuit] {
+    foreach included [list $header $netlist $top $stimulus $code $circuit] {
         puts $handle ".include \"[file normalize $included]\""
     }
     puts $handle ".end"
