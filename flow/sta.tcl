@@ -88,8 +88,7 @@ foreach cell [all_registers -cells] {
     set name [get_full_name $cell]
     set delays [arc_delays [get_pins $name/CLK] [get_pins $name/Q]]
     if {[llength $delays] == 2 && [lindex $delays 0] > $slowest} {
-        set delay [lindex $delays 0]
-        set slowest $delay
+        set slowest [lindex $delays 0]
         set register $name
     }
 }
