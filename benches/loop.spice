@@ -59,12 +59,30 @@ Ltieplp cm plp 1Meg
 Ltiepln cm pln 1Meg
 Ltiexp vicm xp 1Meg
 Ltiexn vicm xn 1Meg
-* Second replica of the vcmb loop, broken between its amplifier and its
-* control gate, loaded by both refresh capacitors as in phase 1
-Xreplica iref vicm vbpc vbnc vbn vocm repamp repgate vdda 0 cmrep
-Vbreakrep repamp repgate DC 0 AC 0
-Ibreakrep 0 repgate DC 0 AC 0
-XCrefload repamp 0 cap_cmim w=17.8e-6 l=17.8e-6 m=1
+* Two more replicas of the vcmb loop, each broken between its amplifier and
+* its control gate. Each amplifier drives the vcmb pin of an unbiased OTA copy,
+* so it carries the cmfb switches and wiring that vcmb carries: refresh
+* capacitors off in phase 2, and on through their switches in phase 1. The
+* copies take their bias lines through followers, so they load none of the
+* lines that the loops above run through.
+Vhigh high 0 {vddd}
+Bvbpcopy vbpcopy 0 V = v(iref)
+Bvicmcopy vicmcopy 0 V = v(vicm)
+Bvbpccopy vbpccopy 0 V = v(vbpc)
+Bvbnccopy vbnccopy 0 V = v(vbnc)
+Bvbncopy vbncopy 0 V = v(vbn)
+Bvocmcopy vocmcopy 0 V = v(vocm)
+Xreptwo vbpcopy vicmcopy vbpccopy vbnccopy vbncopy vocmcopy reptwoamp reptwogate vdda 0 cmrep
+Vbreaktwo reptwoamp reptwogate DC 0 AC 0
+Ibreaktwo 0 reptwogate DC 0 AC 0
+Xloadtwo 0 0 vocmcopy vocmcopy vocmcopy vocmcopy 0 high high 0 vocmcopy reptwoamp loadtwoctl vdda vdda 0 0 vdda 0 ota
+Ltieloadtwo tiectl loadtwoctl 1Meg
+
+Xrepone vbpcopy vicmcopy vbpccopy vbnccopy vbncopy vocmcopy reponeamp reponegate vdda 0 cmrep
+Vbreakone reponeamp reponegate DC 0 AC 0
+Ibreakone 0 reponegate DC 0 AC 0
+Xloadone 0 0 vocmcopy vocmcopy vocmcopy vocmcopy high 0 0 high vocmcopy reponeamp loadonectl vdda vdda 0 0 vdda 0 ota
+Ltieloadone tiectl loadonectl 1Meg
 
 Bctl tiectl 0 V = (v(outp) + v(outn))/2 + v(vcmb) - v(vocm)
 Ltiectl tiectl vctl 1Meg
@@ -120,13 +138,19 @@ else
   alter @ibreakn[acphase] = 0
   ac dec 20 1k 10G
 
-  * Replica loop, voltage then current injection
+  * Replica loops, voltage then current injection, phase-2 load first
   alter @ibreakp[acmag] = 0
   alter @ibreakn[acmag] = 0
-  alter @vbreakrep[acmag] = 1
+  alter @vbreaktwo[acmag] = 1
   ac dec 20 1k 10G
-  alter @vbreakrep[acmag] = 0
-  alter @ibreakrep[acmag] = 1
+  alter @vbreaktwo[acmag] = 0
+  alter @ibreaktwo[acmag] = 1
+  ac dec 20 1k 10G
+  alter @ibreaktwo[acmag] = 0
+  alter @vbreakone[acmag] = 1
+  ac dec 20 1k 10G
+  alter @vbreakone[acmag] = 0
+  alter @ibreakone[acmag] = 1
   ac dec 20 1k 10G
 
   * Combine the injections into each return ratio
@@ -182,10 +206,13 @@ else
   echo differential crossover $&dmcrossmhz MHz, common-mode crossover $&cmcrossmhz MHz
   echo phase_margin_deg = $&pmdm
   echo cm_phase_margin_deg = $&pmcm
+
+  * Replica loops without wrapping, so a phase past -180 degrees prints as
+  * a negative margin
   setplot ac5
-  let tvr = -v(repamp)/v(repgate)
+  let tvr = -v(reptwoamp)/v(reptwogate)
   setplot ac6
-  let irep = i(vbreakrep)
+  let irep = i(vbreaktwo)
   let tir = -irep/(irep + 1)
   let trep = (ac5.tvr*tir - 1)/(ac5.tvr + tir + 2)
   let repsign = real(trep[0])/abs(real(trep[0]))
@@ -194,15 +221,32 @@ else
   meas ac repcross when repdb=0 fall=1
   meas ac repphasecross find repphase when repdb=0 fall=1
   let pmrep = 180 + repphasecross
-  if pmrep > 180
-    let pmrep = pmrep - 360
-  end
   let repcrossmhz = repcross/1e6
-  echo replica loop crossover $&repcrossmhz MHz, sign $&repsign
-  if repsign < 0
-    echo the replica loop has the wrong sign, no replica margin printed
+  echo replica loop, vcmb as in phase 2: crossover $&repcrossmhz MHz, sign $&repsign
+  set repsign = "$&repsign"
+  set repmargin = "$&pmrep"
+
+  setplot ac7
+  let tvr = -v(reponeamp)/v(reponegate)
+  setplot ac8
+  let irep = i(vbreakone)
+  let tir = -irep/(irep + 1)
+  let trep = (ac7.tvr*tir - 1)/(ac7.tvr + tir + 2)
+  let refsign = real(trep[0])/abs(real(trep[0]))
+  let refdb = db(trep)
+  let refphase = 180/pi*cph(trep)
+  meas ac refcross when refdb=0 fall=1
+  meas ac refphasecross find refphase when refdb=0 fall=1
+  let pmref = 180 + refphasecross
+  let refcrossmhz = refcross/1e6
+  echo replica loop, vcmb as in phase 1: crossover $&refcrossmhz MHz, sign $&refsign
+
+  let repsign = $repsign
+  if repsign < 0 or refsign < 0
+    echo a replica loop has the wrong sign, no replica margin printed
   else
-    echo replica_phase_margin_deg = $&pmrep
+    echo replica_phase_margin_deg = $repmargin
+    echo replica_refresh_margin_deg = $&pmref
   end
 end
 .endc
