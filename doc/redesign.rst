@@ -61,7 +61,7 @@ vicm and vbpc are decoupled by cap_cmim to vss, because S3 moves charge into vic
 Common-mode feedback and vcmb
 -----------------------------
 
-The switched-capacitor cmfb stays: sense capacitors from each output to the control node, refresh capacitors of at least a quarter of the sense charged between vocm and vcmb in phase 1, and one inversion between the control node and the quarter loads. The control device is a PMOS from vdda whose gate is the control node (about vdda - 0.45 V) and whose drain current feeds the diode that biases the quarter loads, so a rise of the output common mode lowers the quarter-load current. vcmb becomes the output of a closed loop. A replica of one OTA half, scaled to a tenth of the current, holds a tail, one input device at vicm, both cascodes, the three-quarter and quarter loads with their own diode and control device, and a second stage. A small amplifier with a current-mirror load compares the replica's output with vocm and drives the gate of the replica's control device, which is vcmb. The replica keeps a Miller capacitor, which gives the loop its dominant pole, and its nulling resistor puts a zero near the pole of the amplifier's output at vcmb, so the margin is at least 55 degrees at every corner. The control device is sized to stay saturated at every corner. The systematic offset of the first cut (the quarter load as a small difference of large mirrored currents) is then cancelled in the replica, and the output common mode lands within 5 mV of vocm at every corner.
+The switched-capacitor cmfb stays: sense capacitors from each output to the control node, refresh capacitors of at least a quarter of the sense charged between vocm and vcmb in phase 1, and one inversion between the control node and the quarter loads. The control device is a PMOS from vdda whose gate is the control node (about vdda - 0.45 V) and whose drain current feeds the diode that biases the quarter loads, so a rise of the output common mode lowers the quarter-load current. vcmb becomes the output of a closed loop. A replica of one OTA half, scaled to a tenth of the current, holds a tail, one input device at vicm, both cascodes, the three-quarter and quarter loads with their own diode and control device, and a second stage. A small amplifier with a current-mirror load compares the replica's output with vocm and drives the gate of the replica's control device, which is vcmb. The replica keeps a Miller capacitor, which gives the loop its dominant pole, and its nulling resistor puts a zero near the pole of the amplifier's output at vcmb, so the margin is at least 55 degrees at every corner. The refresh capacitors hang on vcmb in phase 1 only, so a capacitor of 1.95 pF on vcmb, four times both of them, sets that pole in both phases. The control device is sized to stay saturated at every corner. The systematic offset of the first cut (the quarter load as a small difference of large mirrored currents) is then cancelled in the replica, and the output common mode lands within 5 mV of vocm at every corner.
 
 Switches at vicm
 ----------------
@@ -89,6 +89,6 @@ The switched stage showed a path that the frozen benches hide. In phase 2 the su
 - S3 gets a dummy of half its width for each of its devices on each summing node (source and drain on the node, gate on the opposite phase line, the PMOS dummy's n-well on vicm like S3's). It takes up the channel and overlap charge that S3 releases there.
 - The quarter loads and their diode are drawn at L 0.5 um and the control PMOS at 30/0.5 um, so the pole at vq lies above the common-mode crossover. The NMOS cascodes become 400/1 um, since at 600/2 um their gate capacitance on the load node put a pole near 60 MHz into the common-mode loop. The DC gain floor of 75 dB is held at ss, 1.08 V, 125 C with 0.6 dB to spare.
 - The capacitor from the control node to ground goes, which raises the sense gain in phase 1 from about 0.19 to 0.5 and holds the output common mode in phase 1 near its phase-2 level.
-- The vcmb replica keeps the OTA's current densities in whole fingers, and its amplifier gets a current-mirror load, because the diode-loaded amplifier (gain near 1) left the replica output up to 30 mV from vocm when the needed vcmb moved away from the diode's own level. Its Miller nulling resistor rises to about 20 kOhm so that the zero meets the pole at vcmb.
+- The vcmb replica keeps the OTA's current densities in whole fingers, and its amplifier gets a current-mirror load, because the diode-loaded amplifier (gain near 1) left the replica output up to 30 mV from vocm when the needed vcmb moved away from the diode's own level. Its Miller nulling resistor rises to about 42 kOhm so that the zero meets the pole at vcmb with its 1.95 pF capacitor.
 - The loop bench takes each margin as the distance from -180 degrees modulo 360, because the positive path gives the broken common-mode loop a pole in the right half plane and the unwrapped phase passes 360 degrees before crossover.
 - The step bench prints the summing nodes' common mode at the end of phase 2 against its phase-1 level (sum_shift_mv), at every corner and at both supply crossings, and the OTA bench ties its summing nodes at the largest shift measured.

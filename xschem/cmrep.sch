@@ -6,7 +6,7 @@ S {}
 E {}
 T {Replica of one OTA half for vcmb} -900 -1000 0 0 0.4 0.4 {}
 T {A tenth of one half. The amplifier drives the control gate until the replica output sits at vocm.} -900 -960 0 0 0.2 0.2 {}
-T {The Miller capacitor makes the replica the loop's dominant pole; the nulling resistor puts its zero near the pole at vcmb.} -900 -930 0 0 0.2 0.2 {}
+T {The Miller capacitor makes the replica the loop's dominant pole. CD sets the pole at vcmb in both phases, and the nulling resistor puts its zero near it.} -900 -930 0 0 0.2 0.2 {}
 C {iopin.sym} -1100 -880 0 0 {name=p1 lab=vbp}
 C {iopin.sym} -1100 -850 0 0 {name=p2 lab=vicm}
 C {iopin.sym} -1100 -820 0 0 {name=p3 lab=vbpc}
@@ -80,9 +80,9 @@ C {sg13g2_pr/cap_cmim.sym} -360 -420 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6
 N -360 -480 -360 -450 {lab=}
 N -360 -390 -360 -380 {lab=}
 N -360 -380 -520 -380 {lab=}
-C {sg13g2_pr/rppd.sym} -520 -410 0 0 {name=RZ w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Miller 3.75 pF with about 20 kOhm nulling: its zero cancels
-the pole of the mirror-loaded amplifier at vcmb} -500 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -520 -410 0 0 {name=RZ w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 3.75 pF with about 42 kOhm nulling: its zero cancels
+the pole of the mirror-loaded amplifier on CD} -500 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -320 0 1 {name=M9 l=1.2u w=7.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.584p ad=2.584p ps=15.88u pd=15.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N -560 -480 -560 -320 {lab=}
@@ -140,3 +140,9 @@ C {lab_pin.sym} 300 -220 0 1 {name=l46 lab=vcmb}
 N 260 -280 260 -340 {lab=}
 N 260 -340 540 -340 {lab=}
 N 540 -340 540 -280 {lab=}
+N 300 -220 160 -220 {lab=vcmb}
+C {sg13g2_pr/cap_cmim.sym} 160 -190 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 -160 0 0 {name=l47 lab=vss}
+T {1.95 pF, four times both refresh
+capacitors, so their switching moves
+the pole at vcmb by a quarter at most} 140 -205 0 1 0.15 0.15 {}
