@@ -18,7 +18,7 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - The control node drives a PMOS whose current feeds the diode biasing the quarter loads (an NMOS drawing from that diode in the first cut), so the loop has one inversion. vcmb is that device's gate voltage in the vcmb replica.
      - ``loop`` prints each loop's low-frequency sign beside ``cm_phase_margin_deg`` and refuses the margin on a wrong sign. ``startup`` shows the common mode reaching vocm.
-     - Both loops read sign +1 at every corner, with 55.0 to 63.9 degrees of common-mode margin (the measure is now taken modulo 360 degrees, see R10). The common mode reaches vocm from 0 V at every corner. Met.
+     - Both loops read sign +1 at every corner, with 55.3 to 63.7 degrees of common-mode margin (the measure is now taken modulo 360 degrees, see R10). The common mode reaches vocm from 0 V at every corner. Met.
    * - 2
      - With the clocks frozen for .ac and .noise, the charge-held nodes drift to gmin levels, the open common-mode loop rails the outputs, and margin and noise are taken on a saturated OTA.
      - high
@@ -30,7 +30,7 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - Settling loss at most 0.1% at both slow corners, DC gain at least 80 dB, the held-code sum budgeted at 0.2%.
      - ``trim`` gain_error and ``step`` settling_error_pct at ss_1p08V_m40C and ss_1p08V_125C.
-     - Gain error with the typical code held 0.026% at tt, 0.056% at ss_1p08V_m40C, 0.038% at ss_1p08V_125C and 0.004% at ff_1p32V_m40C. Settling error at most 0.047%. Met.
+     - Gain error with the typical code held 0.017% at tt, 0.075% at ss_1p08V_m40C, 0.036% at ss_1p08V_125C and 0.012% at ff_1p32V_m40C. Settling error at most 0.046%. Met.
    * - 4
      - A minimum-length transmission gate near mid-supply has both devices under threshold at ss, 1.08 V, -40 C, so every mid-supply switch sits in the hundreds of kOhm.
      - high
@@ -48,13 +48,13 @@ The plan of the stage was read against its specification before any circuit was 
      - high
      - The code and the input step inside one transient, about six cycles a code, and the search runs in one ngspice process through a pipe.
      - ``.ci/run`` prints each stage's time, and the README records it.
-     - The trim bench takes 1.5 to 3.3 minutes at each corner and each mismatch sample. A full ``signoff run`` of the stage takes 17.7 minutes on 8 cores at reltol 1e-3 with the extracted OTA, the model bench included (commit 5814dd9). Met.
+     - The trim bench takes 0.7 to 1.4 minutes at each corner and each mismatch sample. A full ``signoff run`` of the stage takes 8.1 minutes on 8 cores at reltol 1e-3 with the extracted OTA, the model bench included (commit 1d4b69c). Met.
    * - 7
      - The held sample lags the source by the input time constant, so a model without it, or a sine referred to the clk edge, misses by more than the limits.
      - medium
      - The sine fit takes one free delay and prints it as ``sampling_delay_ns``. The model holds its input with a sampling delay that the sampling bench (clkgen, network and trim with the 200 Ohm source) measures at the same corner.
      - ``sine`` (fit tested in ``tests/test_sinefit.tcl``); ``model``, whose stimulus holds one period of a 333 kHz full-scale sine.
-     - ``sampling_delay_ns`` is printed at every corner, and the sine error is at most 0.070% of 1 V. The sampling bench gives 0.36 to 0.88 ns against the sine fit's 0.40 to 0.88 ns, and ``model_agreement`` reads 0.0066 to 0.047% of 1 V at the four corners (``doc/model_records.md``). Met.
+     - ``sampling_delay_ns`` is printed at every corner, and the sine error is at most 0.074% of 1 V. The sampling bench gives 0.36 to 0.88 ns against the sine fit's 0.40 to 0.89 ns, and ``model_agreement`` reads 0.0092 to 0.055% of 1 V at the four corners. Met.
    * - 8
      - The phase-1 noise frozen when S3 opens is counted without the parasitic input capacitance, so the stretch dynamic range misses by over 1 dB.
      - medium
@@ -66,7 +66,7 @@ The plan of the stage was read against its specification before any circuit was 
      - medium
      - C_R is 240 fF against 200 fF of C_sense, so the control node loses a large share of its error each cycle (the 1.35 pF from the control node to ground of the first cut went with the redesign). The cm bench starts its 100 cycles at ready with a full-scale sine applied.
      - ``startup`` prints ``cm_error_at_ready_mv``, ``cm`` prints ``cm_drift_mv``.
-     - At ready the common mode sits +5.6 mV from vocm at tt, +2.7 and +3.0 mV at the ss corners and +7.5 mV at ff_1p32V_m40C (see row 20). The drift over 100 cycles is at most 4.5 mV. The drift is met, the error at ready is listed.
+     - At ready the common mode sits +3.6 mV from vocm at tt, +1.7 and +2.0 mV at the ss corners and +6.3 mV at ff_1p32V_m40C (see row 20). The drift over 100 cycles is at most 3.0 mV. The drift is met, the error at ready is listed.
    * - 10
      - A run that ends early or a meas that misses keeps its old value, and a well-formed stale reading sends the trim search the wrong way.
      - medium
@@ -106,13 +106,13 @@ The first cut was read as netlists and run again outside the project. Rows 13 to
      - high
      - The redesign (``doc/redesign.rst``): the telescopic stage kept, vicm and the cascode gates from replicas that hold each stack device at its saturation voltage plus a margin, devices lengthened where ro limits, the second stage placed in the window. The summing-node common mode of phase 2 then needed S3 dummies, quarter loads at L 0.5 um and NMOS cascodes at 400/1 um (``doc/notes/ota-phase2-common-mode.md``).
      - ``otaloop`` rows ``ota_dc_gain``, ``ota_stack_margin`` and their hot points; ``trim`` gain_error at every corner.
-     - DC gain 75.6 dB at ss_1p08V_125C to 83.9 dB at ff_1p32V_m40C, and 77.1 to 79.3 dB at ff and ss at 125 C with both supplies. Least stack margin 18.6 mV. Gain error 0.004 to 0.056%. Met.
+     - DC gain 75.6 dB at ss_1p08V_125C to 83.9 dB at ff_1p32V_m40C, and 77.1 to 79.3 dB at ff and ss at 125 C with both supplies. Least stack margin 18.6 mV. Gain error 0.012 to 0.075%. Met.
    * - 14
      - The output common mode sat -5 to +14 mV from vocm, set by an open-loop control voltage.
      - high
      - vcmb from a closed-loop replica of one OTA half, its amplifier on a mirror load.
      - ``loop`` rows ``output_common_mode`` and ``output_common_mode_hot``; ``startup`` row ``cm_error_at_ready``.
-     - Frozen phase: within 0.02 mV of vocm at every corner and hot point. Switched stage at ready: +2.7 to +7.5 mV, over 5 mV at tt and ff_1p32V_m40C (``doc/notes/cm-phase2-offset.md``). Open, listed.
+     - Frozen phase: within 0.02 mV of vocm at every corner and hot point. Switched stage at ready: +1.7 to +6.3 mV, over 5 mV at ff_1p32V_m40C (``doc/notes/cm-phase2-offset.md``). Open, listed.
    * - 15
      - vicm rose to 0.39 to 0.61 V and S3, tested at a fixed 0.30 V, read up to 958 Ohm at the real vicm.
      - high
@@ -130,7 +130,7 @@ The first cut was read as netlists and run again outside the project. Rows 13 to
      - high
      - Only sine and startup simulate seq; the other benches drive shelgain_core with clkgen. The stage runs at reltol 1e-3 (``doc/notes/stage-simulation-time.md``) and on the extracted OTA with its fingers merged.
      - ``.ci/run`` prints the time of each stage.
-     - With the model, logic and flow benches and four planted faults, the full ``signoff run`` of the stage takes 17.7 minutes on 8 cores (commit 5814dd9), and both configurations 18.4 minutes; the CI time is in the README. Met.
+     - With the model, logic and flow benches and four planted faults, the full ``signoff run`` of the stage takes 8.1 minutes on 8 cores (commit 1d4b69c), and both configurations 8.6 minutes; the CI time is in the README. Met.
    * - 18
      - clkgen was written by Python scripts, and the README gave C_R as 50 fF.
      - low
@@ -154,7 +154,7 @@ The first cut was read as netlists and run again outside the project. Rows 13 to
      - high
      - Half-width S3 dummies; the step bench measures the lift at the end of phase 2 and ``otaloop`` ties its summing nodes above it.
      - ``step`` prints ``sum_shift_mv``; ``otaloop`` stack margins at that level; the crossings.
-     - Lift 15.8 to 25.1 mV at the four corners and 11.8 to 28.1 mV at both supply crossings; ``otaloop`` ties at 30 mV and reads at least 18.6 mV of margin. Met.
+     - Lift 15.3 to 25.0 mV at the four corners and 11.8 to 28.1 mV at both supply crossings; ``otaloop`` ties at 30 mV and reads at least 18.6 mV of margin. Met.
    * - 22
      - A trim step read from .ac across the 1 MH tie on node X is wrong at low frequency, and a largest step passes a dead array.
      - medium
@@ -188,13 +188,13 @@ The change of plan for the OTA and its bias (``doc/redesign.rst``) was read by o
      - high
      - The input capacitance is held near 0.5 pF a side (input devices of about 250 to 300/0.4 um), and the bandwidth and gain floors are taken with the real feedback factor: unity-gain bandwidth at least 1/(2 pi beta 2.75 ns) and DC gain at least 1/(0.0006 beta).
      - ``step`` at both slow corners; ``otaloop`` prints the gain and margin in the real feedback network.
-     - The input pair is 200/0.35 um (0.39 pF a side at tt), and the S3 dummies add about 0.4 pF in phase 2. ``step`` reads 0.047% settling error at ss_1p08V_m40C and 0.014% at ss_1p08V_125C, and ``otaloop`` reads 75.6 dB at the worst point. Met.
+     - The input pair is 200/0.35 um (0.39 pF a side at tt), and the S3 dummies add about 0.4 pF in phase 2. ``step`` reads 0.046% settling error at ss_1p08V_m40C and 0.006% at ss_1p08V_125C, and ``otaloop`` reads 75.6 dB at the worst point. Met.
    * - R3
      - A tenth-scale vcmb replica without a Miller capacitor has 68 dB from vcmb to its output and a pole at 0.9 MHz. With a small amplifier of gain 30 and 10 pF at vcmb the loop crosses near 31 MHz with -221 degrees and is unstable. Making the pole at vcmb dominant needs an amplifier so weak that vcmb takes milliseconds to start.
      - high
      - The replica keeps a scaled Miller capacitor and nulling resistor, so its dominant pole sits inside the replica, and the amplifier is fast enough that its pole lies well above the loop's crossover.
      - ``loop`` prints the replica loop's phase margin (at least 55 degrees at every corner); ``startup`` holds the common-mode error at ready within 5 mV.
-     - ``loop`` reads 58.0 to 66.9 degrees of replica margin at every corner, with the replica amplifier on a mirror load and its nulling resistor near 20 kOhm. ``startup`` reads 2.7 to 7.5 mV at ready, open for another reason (row 20).
+     - ``loop`` reads 68.8 to 73.9 degrees of replica margin with vcmb loaded as in phase 2 and 72.4 to 77.8 degrees as in phase 1 at every corner, with the replica amplifier on a mirror load, 1.95 pF on vcmb and its nulling resistor near 42 kOhm (row 24). ``startup`` reads 1.7 to 6.3 mV at ready, open at ff_1p32V_m40C for another reason (row 20).
    * - R4
      - The output common-mode error is the main OTA's needed control voltage less vcmb, which the loop gain does not reduce. With tenth-size replica devices (2/1 um control device against 20/1 um) the control pair and the mirrors give about 3.5 mV sigma, so a 3 sigma sample sits about 10 mV from vocm.
      - medium
@@ -230,7 +230,7 @@ The changes for the summing-node common mode of phase 2 (the last section of ``d
      - high
      - Take the feedback factor with every capacitance on the summing node, and show settling with the dummies drawn.
      - ``step`` at both slow corners.
-     - Settling error 0.047% at ss_1p08V_m40C and 0.014% at ss_1p08V_125C, with the dummies. Met.
+     - Settling error 0.046% at ss_1p08V_m40C and 0.006% at ss_1p08V_125C, with the dummies. Met.
    * - R7
      - The dummies cancel only while p1e and p1eb are aligned; with p1eb 0.2 ns early the summing nodes move -23 to -39 mV.
      - medium
@@ -248,22 +248,44 @@ The changes for the summing-node common mode of phase 2 (the last section of ``d
      - high
      - Give the tail margin for the worst lift plus 40 mV and bound the ratio of its gds to the transconductance of the cmfb.
      - ``startup`` and ``cm`` in the switched stage at every corner.
-     - A 60 mV larger tail margin, tried with ideal shifts, moved the phase-2 output common mode by only 1 mV (``doc/notes/cm-phase2-offset.md``). ``cm_error_at_ready`` reads +2.7 to +7.5 mV. Open, listed.
+     - A 60 mV larger tail margin, tried with ideal shifts, moved the phase-2 output common mode by only 1 mV (``doc/notes/cm-phase2-offset.md``). ``cm_error_at_ready`` reads +1.7 to +6.3 mV. Open, listed.
    * - R10
      - A margin read modulo 360 degrees does not show stability when the broken loop has a pole in the right half plane.
      - high
      - Judge common-mode stability in the time domain on the switched stage as well.
      - A control-node kick after ready, outside CI.
-     - Not run as a kick. The switched stage settles at every corner and crossing in ``step``, ``cm`` (drift at most 4.5 mV over 100 cycles) and ``trim``, the ten-times-slower reference run included. The frozen margin stays the row.
+     - Not run as a kick. The switched stage settles at every corner and crossing in ``step``, ``cm`` (drift at most 3.0 mV over 100 cycles) and ``trim``, the ten-times-slower reference run included. The frozen margin stays the row.
    * - R11
      - While run is low the control node floats, so the outputs can start near a rail and the first phase 2 can push the tail out of saturation.
      - medium
      - Tie the control node to vcmb while run is low.
      - ``startup`` from 0 V at every corner.
-     - ``startup`` with the control node started at 0 V and at vdda (``.ic``, a configuration outside CI) reads at ready the same common-mode error as the normal start, within 0.02 mV at every corner (2.75 to 7.54 mV), so neither extreme is held. The control node is not tied while run is low. The error itself is that of row 14. Met for the start.
+     - ``startup`` with the control node started at 0 V and at vdda (``.ic``, a configuration outside CI) read at ready the same common-mode error as the normal start, within 0.02 mV at every corner, so neither extreme is held. That run predates the capacitor on vcmb and was not repeated. The control node is not tied while run is low. The error itself is that of row 14. Met for the start.
    * - R12
      - The plan named the control device both as an NMOS drawing from the diode and as a PMOS.
      - low
      - Name one form.
      - Reading.
      - ``doc/redesign.rst`` now names the PMOS feeding the diode, as drawn. Met.
+
+Review of the drawn OTA
+-----------------------
+
+The cases of this review are taken up one at a time, and the table holds those built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - 24
+     - The replica loop oscillated in every phase 2, where the refresh capacitors leave vcmb (-64 to -10 degrees).
+     - high
+     - 1.95 pF on vcmb, nulling resistor 42 kOhm.
+     - ``loop`` with each phase's load; ``hold``.
+     - 68.8 to 77.8 degrees, no ring. Met.
