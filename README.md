@@ -53,7 +53,7 @@ Every stage figure below comes from the full `signoff run signoff/shelgain.toml`
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ss_1p08V_125C | ff_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
-| function (sine error, % of 1 V) | at most 1 | 0.029 | 0.074 | 0.046 | 0.031 | met |
+| function (200 kHz full-scale sine, error in % of 1 V) | at most 1 | 0.029 | 0.074 | 0.046 | 0.031 | met |
 | sampling delay of the sine fit (ns) | reported | 0.56 | 0.71 | 0.89 | 0.40 | printed |
 | gain_error with the typical code held (%) | at most 0.25 | 0.017 | 0.075 | 0.036 | 0.012 | met |
 | gain_error_mismatch, 10 samples (%) | at most 0.25 | 0.0004 to 0.022 | - | - | - | met |
@@ -66,7 +66,7 @@ Every stage figure below comes from the full `signoff run signoff/shelgain.toml`
 | phase_margin (deg) | at least 55 | 73.8 | 82.6 | 74.2 | 71.4 | met |
 | cm_phase_margin (deg) | at least 55 | 56.3 | 63.7 | 55.4 | 55.3 | met |
 | bias_startup (% of 400 uA) | 90 to 110 | 97.2 | 94.2 | 98.3 | 96.5 | met |
-| cm_drift over 100 cycles (mV) | at most 20 | 1.3 | 2.7 | 3.0 | 1.0 | met |
+| cm_drift over 100 cycles, 200 kHz full-scale sine (mV) | at most 20 | 1.3 | 2.7 | 3.0 | 1.0 | met |
 | power (mW) | at most 4 | 2.03 | - | - | - | met |
 | model_agreement (% of 1 V) | at most 0.1 | 0.0092 | 0.055 | 0.027 | 0.010 | met |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | - | - | - | met |
