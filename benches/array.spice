@@ -59,6 +59,7 @@ Ltiectl tiectl vctl 1Meg
 
 * Start the search away from the latched state
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd*0.4} v(sumn)={vdd*0.4}
+.nodeset v(vcmb)={vdd*0.6} v(vctl)={vdd*0.6}
 
 .control
 
