@@ -154,7 +154,7 @@ The first cut was read as netlists and run again outside the project. Rows 13 to
      - high
      - Half-width S3 dummies; the step bench measures the lift at the end of phase 2 and ``otaloop`` ties its summing nodes above it.
      - ``step`` prints ``sum_shift_mv``; ``otaloop`` stack margins at that level; the crossings.
-     - Lift 15.3 to 25.0 mV at the four corners and 11.8 to 28.1 mV at both supply crossings; ``otaloop`` ties at 30 mV and reads at least 18.6 mV of margin. Met.
+     - Lift 15.3 to 25.0 mV at the four corners, 8.9 and 24.8 mV at the two supply crossings and 27.3 mV at ff, 125 C, 1.08 V (``make crossings`` at commit 7f67785); ``otaloop`` ties at 30 mV and reads at least 18.6 mV of margin. Met.
    * - 22
      - A trim step read from .ac across the 1 MH tie on node X is wrong at low frequency, and a largest step passes a dead array.
      - medium
@@ -236,13 +236,13 @@ The changes for the summing-node common mode of phase 2 (the last section of ``d
      - medium
      - Bound the skew of p1e and p1eb at every corner and crossing.
      - ``clkgen_edges`` with the S3 and dummy loads; the lift in ``step`` at every corner and crossing.
-     - From the crossing times that ``clkgen_edges`` prints (p1e_fall, p1eb_rise, p1e_rise, p1eb_fall), p1eb follows p1e by 57 to 126 ps at the end of phase 1 and by 77 to 161 ps at its start, at the four corners of the full run and at every crossing; it never leads. The lift stays at +11.8 to +28.1 mV. Met.
+     - From the crossing times that ``clkgen_edges`` prints (p1e_fall, p1eb_rise, p1e_rise, p1eb_fall), p1eb follows p1e by 57 to 126 ps at the end of phase 1 and by 77 to 161 ps at its start, at the four corners of the full run and at every crossing; it never leads. The lift stays at +8.9 to +27.3 mV. Met.
    * - R8
      - The dummies remove the seed of the lift but not the gain of the positive path, and other seeds (S1, S2, the phase-1 output common mode) remain.
      - medium
      - Bound the loop gain of the positive path.
      - An injected common-mode charge at the p2 edge, outside CI.
-     - Not run. The measured lift is 11.8 to 28.1 mV over every corner and crossing.
+     - Not run. The measured lift is 8.9 to 27.3 mV over every corner and crossing.
    * - R9
      - The margin of the tail, 20 to 40 mV, sits inside the positive path, so the output common mode of the switched stage moves by several mV at the hot corners.
      - high

@@ -90,7 +90,7 @@ Every stage figure below comes from the full `signoff run signoff/shelgain.toml`
 | switches S1, S2, S3, S4 (Ohm) | 500, 1000, 200, 400 | - | 358, 735, 162, 330 | S3 196 | - | met at every corner and crossing |
 | first-stage short, X reset, trim, cmfb switches (Ohm) | 400, 5000, 10000, 20000 | - | 289, 1123, 7023, 13230 | - | - | met at every corner and crossing |
 
-The rows from the OTA DC gain down are the project's own, from the design review. The OTA rows come from `benches/otaloop.spice`, whose summing nodes are tied 30 mV above vicm, above the largest lift that the step bench measures (11.8 to 28.1 mV at the four corners and both supply crossings). The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 gives 28% of the noise power.
+The rows from the OTA DC gain down are the project's own, from the design review. The OTA rows come from `benches/otaloop.spice`, whose summing nodes are tied 30 mV above vicm, above the largest lift that the step bench measures (8.9 to 25.0 mV at the four corners and both supply crossings, 27.3 mV at ff, 125 C, 1.08 V in the crossing runs of commit 7f67785). The dynamic range is an estimate from .noise of both frozen clock phases, since ngspice has no periodic noise analysis. At tt and 125 C phase 1 gives 28% of the noise power.
 
 Four planted faults are patches in `tests/faults/` that signoff applies to a copy of the project, and each was caught in the runs above. Swapping the replica amplifier's inputs leaves the loop bench without a replica margin at any corner. A cascode bias diode ten times too wide drops the OTA's DC gain to 55.7 to 63.7 dB against 75 dB. That gain is the finite gain that the model reads from the OTA bench, so the fault would lower the model's gain by 0.2 to 0.6% through 1/(1 + 1/(A beta)) (computed from the printed gains, not run). A crossed input unit in the layout fails LVS in `signoff/ota.toml`, and a ready count one cycle short in seq gives 9 failures in the logic bench.
 
