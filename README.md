@@ -96,7 +96,7 @@ Four planted faults are patches in `tests/faults/` that signoff applies to a cop
 
 The OTA's own configuration, `signoff run signoff/ota.toml` of commit 1d4b69c, ends in SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, the merged netlist accepted, its phase margin row met on the extracted OTA and its planted layout fault caught. `layout/rules.py` measures two more of the kit's rules on the drawn OTA and finds no violation: every N+ area outside a well lies within 5.44 um of a substrate tie (LU.b allows 20 um), and no wide-metal spacing is under its limit. The runs at the crossings of the supply, temperature and passive ranges are recorded in `doc/crossings.md`.
 
-The full stage run took 8.1 minutes on 8 cores (about 59 minutes of bench runs added up, from the times of the run folders), and both configurations together 8.6 minutes. The model bench is the longest run at each corner, about 2.7 minutes while the other benches share the cores. In this run it started 5 minutes in, after the benches of the rows that come before it in the locked limits, so it set the end of the run. The run of commit 5814dd9, whose vcmb still rang through every phase 2, took 17.7 minutes. The whole of `.ci/run` on a clean clone of commit 95ebe77, with an empty HOME, took 15.5 minutes on 8 cores (929 s, of which 14 minutes for the stage's signoff run). Only the sine and startup benches simulate seq. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.5 s and a cycle of the whole stage with seq 4.2 s, as the wall times of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` (133 cycles, 193 s) and of the same command for sine (40 cycles, 169 s) at commit 8540ce1, divided by their cycles.
+The full stage run took 8.1 minutes on 8 cores (about 59 minutes of bench runs added up, from the times of the run folders), and both configurations together 8.6 minutes. The model bench is the longest run at each corner, about 2.7 minutes while the other benches share the cores. In this run it started 5 minutes in, after the benches of the rows that come before it in the locked limits, so it set the end of the run. The run of commit 5814dd9, whose vcmb still rang through every phase 2, took 17.7 minutes. The whole of `.ci/run` on a clean clone of commit 6809072, with an empty HOME, took 9.6 minutes on 8 cores (578 s, of which 544 s for the signoff runs of both configurations). Only the sine and startup benches simulate seq. The step, cm and trim benches drive shelgain_core and clkgen with a run signal from the bench, and the array bench reads every code from `.ac`. At tt_1p20V_27C a clock cycle of the core with clkgen costs 1.5 s and a cycle of the whole stage with seq 4.2 s, as the wall times of `signoff sim signoff/shelgain.toml cm --corner tt_1p20V_27C --samples 0` (133 cycles, 193 s) and of the same command for sine (40 cycles, 169 s) at commit 8540ce1, divided by their cycles.
 
 ## Getting started
 
